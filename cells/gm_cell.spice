@@ -1,0 +1,30 @@
+* gm_cell: complementary cross-coupled negative-gm cell of one coil
+.subckt gm_cell p n tail vbn vbp vgn vdd vss
+
+* PMOS pair in its n-well at vbp
+* 300 um keeps Vsg near 0.85 V at ss_cold with the well forward-biased, 0.25 pF per coil
+xp1 p n vdd vbp sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
+xp2 n p vdd vbp sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
+
+* NMOS pair in an isolated p-well at vbn
+* 100 um gives gmn near 20 mS at 1.5 mA, 0.1 pF per coil
+xn1 p gn1 tail vbn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xn2 n gn2 tail vbn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+
+* NMOS gates coupled through MIM so that Vgs_n and Vsg_p do not stack
+* 1 pF against about 0.17 pF of gate keeps 85 % of the swing
+xcc1 gn1 n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc2 gn2 p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* gate bias, 4.4 kohm: the gates recover in 5 ns at en, and the tank sees 9 kohm, 3 % of its loss
+xrb1 vgn gn1 vss sky130_fd_pr__res_high_po_0p35 l=4
+xrb2 vgn gn2 vss sky130_fd_pr__res_high_po_0p35 l=4
+
+* tank MIM, anti-parallel so that bottom-plate parasitics fall on both nodes
+* 2 x 1.53 pF, sized from the measured device and load capacitance
+xct1 p n sky130_fd_pr__cap_mim_m3_1 w=30 l=25.2
+xct2 n p sky130_fd_pr__cap_mim_m3_1 w=30 l=25.2
+
+* tail cap, a short for the second harmonic, so that less of it reaches the mirror's gate line
+xctl tail vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends gm_cell

@@ -1,0 +1,166 @@
+#!/usr/bin/env tclsh
+# Macro bench figures: frequencies, amplitudes, counts, divide ratios and settling per window
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+# Windows from the sequencer log, times in seconds
+proc read_log {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set sizes {gate_start 3 gate_end 4 rst_n 3 valid 3}
+    set modes {0 low 1 high low low high high}
+    set windows {}
+    set open {}
+    set line 0
+    foreach row [split $text \n] {
+        incr line
+        set fields [regexp -all -inline {\S+} $row]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set kind [lindex $fields 0]
+        if {![dict exists $sizes $kind] || [llength $fields] != [dict get $sizes $kind]
+                || ![regexp $number [lindex $fields 1]]} {
+            error "$path: line $line: cannot read \"$row\""
+        }
+        set time [expr {1e-9 * [lindex $fields 1]}]
+        set flag [lindex $fields 2]
+        switch -- $kind {
+            rst_n - valid {
+                if {$flag ni {0 1}} {
+                    error "$path: line $line: cannot read \"$row\""
+                }
+                if {$kind eq "valid" && $flag} {
+                    error "$path: line $line: count overflow"
+                }
+                continue
+            }
+        }
+        if {![dict exists $modes $flag]} {
+            error "$path: line $line: unknown mode \"$flag\""
+        }
+        set mode [dict get $modes $flag]
+        if {$kind eq "gate_start"} {
+            if {$open ne {}} {
+                error "$path: line $line: gate_start inside an open window"
+            }
+            set open [list $time $mode]
+            continue
+        }
+        set count [lindex $fields 3]
+        if {![string is digit -strict $count]} {
+            error "$path: line $line: count \"$count\" is not a whole number"
+        }
+        if {$open eq {}} {
+            error "$path: line $line: gate_end without gate_start"
+        }
+        lassign $open start opened
+        if {$opened ne $mode || $time <= $start} {
+            error "$path: line $line: gate_end does not close the $opened window opened at [expr {1e9 * $start}] ns"
+        }
+        lappend windows [dict create start $start end $time mode $mode count [scan $count %lld]]
+        set open {}
+    }
+
+    # The sequencer keeps alternating, so a run can end inside a further window, which is left out.
+    if {[llength $windows] < 3} {
+        set state [expr {$open ne {} ? "and one without gate_end" : "only"}]
+        error "$path: [llength $windows] complete windows $state, expected the dead one and one of each mode"
+    }
+    return $windows
+}
+
+if {[llength $argv] != 0} {
+    puts stderr "usage: macro_post.tcl"
+    exit 2
+}
+if {[catch {
+    set folder [wave::run_dir]
+    set windows [read_log [file join $folder sequencer.log]]
+    set data [wave::read_data [file join $folder macro.dat]]
+    set times [wave::column $data time]
+    set vd [wave::column $data vd]
+    set fout [wave::column $data fout]
+    set mode_line [wave::column $data mode]
+    if {[dict get [lindex $windows end] end] > [lindex $times end]} {
+        error [format "record ends at %.3f ns, before the last gate" [expr {1e9 * [lindex $times end]}]]
+    }
+    set fout_level [expr {0.5 * max(0.0, [tcl::mathfunc::max {*}$fout])}]
+    if {$fout_level <= 0.0} {
+        error "fout never rises above 0 V"
+    }
+    set edges [wave::crossings $times $fout -level $fout_level]
+} message]} {
+    puts stderr "macro_post: $message"
+    exit 1
+}
+
+# The first window runs with en low and must report zero. Below two fout edges in a window the
+# expected count is the number of edges.
+set problems {}
+set gates {}
+foreach window $windows {
+    lappend gates [list [dict get $window start] [dict get $window end] [dict get $window count]]
+}
+wave::figure count_error [wave::count_error $edges $gates] %.3f
+
+# live windows, the last of each mode
+foreach window [lrange $windows 1 end] {
+    set live([dict get $window mode]) $window
+}
+foreach mode {low high} {
+    if {![info exists live($mode)]} {
+        lappend problems "no live $mode-mode window"
+        continue
+    }
+    set start [dict get $live($mode) start]
+    set end [dict get $live($mode) end]
+    wave::figure count_$mode [dict get $live($mode) count] %d
+    if {[catch {
+        set measured [wave::frequency $times $vd -from $start -to $end]
+        if {[wave::mode $measured] ne $mode} {
+            error [format "runs at %.4f GHz, in the other mode" [expr {1e-9 * $measured}]]
+        }
+        set amplitude [wave::amplitude $times $vd -from $start -to $end]
+        set ratio [wave::divide_ratio $times $vd $fout -output_level $fout_level -from $start -to $end]
+    } message]} {
+        lappend problems "$mode-mode window: $message"
+        continue
+    }
+    set frequency($mode) $measured
+    wave::figure f_${mode}_ghz [expr {1e-9 * $measured}] %.9f
+    wave::figure amp_${mode}_mv [expr {1e3 * $amplitude}] %.2f
+    wave::figure div_$mode $ratio %.5f
+}
+if {[info exists frequency(low)] && [info exists frequency(high)]} {
+    wave::figure ratio [expr {$frequency(low) / $frequency(high)}] %.8f
+}
+
+# settling after the last mode edge before the last gate
+if {[catch {
+    set last [lindex $windows end]
+    set mode_level [expr {0.5 * [tcl::mathfunc::max {*}$mode_line]}]
+    set changes [wave::crossings $times $mode_line -level $mode_level -edge both \
+        -to [dict get $last start]]
+    if {$mode_level <= 0.0 || [llength $changes] == 0} {
+        error "no mode change before the last window"
+    }
+    set event [lindex $changes end]
+    lassign [wave::cycle_frequencies $times $vd -from $event -to [dict get $last end]] middles frequencies
+    set settle [wave::settle_time $middles $frequencies $event]
+} message]} {
+    lappend problems $message
+} else {
+    wave::figure settle_ns [expr {1e9 * $settle}] %.2f
+}
+
+foreach problem $problems {
+    puts stderr "macro_post: $problem"
+}
+exit [expr {[llength $problems] > 0}]

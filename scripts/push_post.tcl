@@ -1,0 +1,58 @@
+#!/usr/bin/env tclsh
+# Push bench figures: both modes at three supplies, pushing and the rebuilt-f_low residual
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+if {[llength $argv] != 0} {
+    puts stderr "usage: push_post.tcl"
+    exit 2
+}
+if {[catch {wave::run_dir} folder]} {
+    puts stderr "push_post: $folder"
+    exit 1
+}
+
+# Each file holds one mode at one supply and is measured like the tank bench, over at least
+# 100 periods once the peak envelope stays within 2 % of its final value.
+set supplies {1.62 1.80 1.98}
+set problems {}
+foreach vdd $supplies {
+    set tag [string map {. p} $vdd]
+    foreach mode {low high} {
+        if {[catch {
+            set data [wave::read_data [file join $folder push_${mode}_$vdd.dat]]
+            set result [wave::settled [wave::column $data time] [wave::column $data vd]]
+        } message]} {
+            lappend problems "$mode mode at $vdd V: $message"
+            continue
+        }
+        set measured [dict get $result frequency]
+        if {[wave::mode $measured] ne $mode} {
+            lappend problems [format "%s mode at %s V: settled at %.4f GHz, in the other mode" \
+                $mode $vdd [expr {1e-9 * $measured}]]
+            continue
+        }
+        set frequency($mode,$vdd) $measured
+        wave::figure f_${mode}_${tag}_ghz [expr {1e-9 * $measured}] %.9f
+        wave::figure amp_${mode}_${tag}_mv [expr {1e3 * [dict get $result amplitude]}] %.2f
+    }
+}
+
+# residual
+if {[llength $problems] == 0} {
+    set points {}
+    foreach vdd $supplies {
+        lappend points [list $vdd $frequency(low,$vdd) $frequency(high,$vdd)]
+    }
+    set push [wave::push_residual $points]
+    wave::figure pushing_ppm [dict get $push pushing_ppm] %.2f
+    wave::figure residual_ppm [dict get $push residual_ppm] %.2f
+    wave::figure residual_share [dict get $push residual_share] %.4f
+} else {
+    lappend problems "pushing_ppm, residual_ppm and residual_share need all six runs"
+}
+
+foreach problem $problems {
+    puts stderr "push_post: $problem"
+}
+exit [expr {[llength $problems] > 0}]

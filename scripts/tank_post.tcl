@@ -1,0 +1,78 @@
+#!/usr/bin/env tclsh
+# Tank bench figures: start-up time, settled frequency and amplitude of each mode, ratio
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+# Enable to the first peak above 300 mV whose period lies in the selected mode
+proc startup {times vd en_time mode} {
+    set rising [wave::crossings $times $vd -from $en_time]
+    set zeros [wave::crossings $times $vd -from $en_time -edge both]
+    set from $en_time
+    for {set attempt 0} {$attempt <= [llength $zeros]} {incr attempt} {
+        set peak [wave::first_peak $times $vd $from 0.3]
+        set k [wave::index_at $rising $peak]
+        if {$k > 0 && $k < [llength $rising]} {
+            set period [expr {[lindex $rising $k] - [lindex $rising $k-1]}]
+            if {[wave::mode [expr {1.0 / $period}]] eq $mode} {
+                return [expr {$peak - $en_time}]
+            }
+        }
+
+        # next half period
+        set next [wave::index_at $zeros $peak]
+        if {$next >= [llength $zeros]} {
+            break
+        }
+        set from [lindex $zeros $next]
+    }
+    error "no peak above 300 mV in the $mode mode"
+}
+
+if {[llength $argv] != 1 || ![string is double -strict [lindex $argv 0]]} {
+    puts stderr "usage: tank_post.tcl EN_TIME_S"
+    exit 2
+}
+set en_time [lindex $argv 0]
+if {[catch {wave::run_dir} folder]} {
+    puts stderr "tank_post: $folder"
+    exit 1
+}
+
+# Frequency and amplitude come from the periods after the peak envelope stays within 2 % of
+# its final value, at least 100 of them. A run that settles in the other mode still prints
+# both, so the ratio rows see it, but gives no t_*_ns and only a note on stderr.
+set problems {}
+foreach mode {low high} {
+    if {[catch {
+        set data [wave::read_data [file join $folder tank_$mode.dat]]
+        set times [wave::column $data time]
+        set vd [wave::column $data vd]
+        set result [wave::settled $times $vd -from $en_time]
+    } message]} {
+        lappend problems "$mode mode: $message"
+        continue
+    }
+    set frequency($mode) [dict get $result frequency]
+    wave::figure f_${mode}_ghz [expr {1e-9 * $frequency($mode)}] %.9f
+    wave::figure amp_${mode}_mv [expr {1e3 * [dict get $result amplitude]}] %.2f
+
+    if {[wave::mode $frequency($mode)] ne $mode} {
+        puts stderr [format "tank_post: the %s-mode run settled at %.4f GHz, in the other mode, so t_%s_ns is not given" \
+            $mode [expr {1e-9 * $frequency($mode)}] $mode]
+        continue
+    }
+    if {[catch {startup $times $vd $en_time $mode} delay]} {
+        lappend problems "$mode mode: $delay"
+        continue
+    }
+    wave::figure t_${mode}_ns [expr {1e9 * $delay}] %.3f
+}
+
+if {[info exists frequency(low)] && [info exists frequency(high)]} {
+    wave::figure ratio [expr {$frequency(low) / $frequency(high)}] %.8f
+}
+
+foreach problem $problems {
+    puts stderr "tank_post: $problem"
+}
+exit [expr {[llength $problems] > 0}]
