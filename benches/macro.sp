@@ -17,7 +17,9 @@
 * (3 blank, 24 gate). en rises just after the first change, so the first window is dead.
 .param fclk=50e6 ten=607.003n
 * thermal noise of the 2.8 ohm of each coil at 300 K, held 99.73 ps, seeds the mode changes
-.param vn_coil=1.53e-5
+* It starts just before en: in the dead window it would only ring the idle tank at a few uV and
+* cost half the run in small steps.
+.param vn_coil=1.53e-5 tnoise=600.003n
 
 * supplies through 0.2 ohm of package and grid
 vsup vsupply 0 {vdd}
@@ -37,7 +39,7 @@ rc2 vdd code2 1k
 rc1 code1 0 1k
 rc0 code0 0 1k
 
-xmacro iref en code0 code1 code2 mode fout vdd vdiv 0 furtwin vn={vn_coil}
+xmacro iref en code0 code1 code2 mode fout vdd vdiv 0 furtwin vn={vn_coil} tn={tnoise}
 
 * fout load: pad and wire
 cfout fout 0 1p
@@ -77,7 +79,10 @@ option numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(xmacro.pp) v(xmacro.pn) v(fout) v(mode) i(vsup) i(vdivsup) v(vsupply) v(vdivsupply)
-tran 5p 1735n 0 10p
+* Steps here are about 8 ps, set by ngspice's error control; the trapezoidal rule then reads the
+* high mode about 0.1 % low. The 0.49 to 0.52 of this bench allows it, and the tank bench holds the
+* 4 ps step for the precise ratio. The cap of 20 ps lets the dead window go at 20 ps.
+tran 5p 1755n 0 20p
 let vd = v(xmacro.pp) - v(xmacro.pn)
 let fout = v(fout)
 let mode = v(mode)

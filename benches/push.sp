@@ -60,7 +60,7 @@ wrdata push_low_1.62.dat vd
 alterparam modesel=1
 reset
 save v(pp) v(pn)
-tran 4p 70n 0 4p
+tran 4p 90n 0 4p
 let vd = v(pp) - v(pn)
 wrdata push_high_1.62.dat vd
 
@@ -75,7 +75,7 @@ wrdata push_low_1.80.dat vd
 alterparam modesel=1
 reset
 save v(pp) v(pn)
-tran 4p 70n 0 4p
+tran 4p 90n 0 4p
 let vd = v(pp) - v(pn)
 wrdata push_high_1.80.dat vd
 
@@ -90,7 +90,7 @@ wrdata push_low_1.98.dat vd
 alterparam modesel=1
 reset
 save v(pp) v(pn)
-tran 4p 70n 0 4p
+tran 4p 90n 0 4p
 let vd = v(pp) - v(pn)
 wrdata push_high_1.98.dat vd
 rusage totiter traniter trantime

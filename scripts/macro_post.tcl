@@ -143,6 +143,9 @@ if {[info exists frequency(low)] && [info exists frequency(high)]} {
 }
 
 # settling after the last mode edge before the last gate
+# The period-by-period frequency carries the coil noise and the time step as a jitter of a few
+# hundred ppm, so settling is read from its running mean over 32 periods. A mode that is still
+# outside 100 ppm at the end is a result of the stretch row, not a failure of the run.
 if {[catch {
     set last [lindex $windows end]
     set mode_level [expr {0.5 * [tcl::mathfunc::max {*}$mode_line]}]
@@ -153,9 +156,11 @@ if {[catch {
     }
     set event [lindex $changes end]
     lassign [wave::cycle_frequencies $times $vd -from $event -to [dict get $last end]] middles frequencies
-    set settle [wave::settle_time $middles $frequencies $event]
+    lassign [wave::running_mean $middles $frequencies 32] middles frequencies
 } message]} {
     lappend problems $message
+} elseif {[catch {wave::settle_time $middles $frequencies $event} settle]} {
+    puts stderr "macro_post: $settle, so settle_ns is not given"
 } else {
     wave::figure settle_ns [expr {1e9 * $settle}] %.2f
 }

@@ -62,7 +62,14 @@ foreach mode {low high} {
         continue
     }
     if {[catch {startup $times $vd $en_time $mode} delay]} {
-        lappend problems "$mode mode: $delay"
+        # A tank that never reaches 300 mV is a result, and its row fails for want of a value.
+        set peak [tcl::mathfunc::max {*}[lmap value [lrange $vd [wave::index_at $times $en_time] end] {expr {abs($value)}}]]
+        if {$peak < 0.3} {
+            puts stderr [format "tank_post: the %s mode peaks at %.1f mV, under 300 mV, so t_%s_ns is not given" \
+                $mode [expr {1e3 * $peak}] $mode]
+        } else {
+            lappend problems "$mode mode: $delay"
+        }
         continue
     }
     wave::figure t_${mode}_ns [expr {1e9 * $delay}] %.3f

@@ -428,7 +428,8 @@ proc wave::divide_ratio {times input output args} {
     }
     set first [lindex $outputs 0]
     set last [lindex $outputs $cycles]
-    set inputs [crossings $times $input -level [dict get $options -input_level] -from $from -to $to]
+    # input crossings from the whole record, so that an output edge near -from still has one before it
+    set inputs [crossings $times $input -level [dict get $options -input_level]]
     expr {([Phase $inputs $last] - [Phase $inputs $first]) / double($cycles)}
 }
 
@@ -502,6 +503,34 @@ proc wave::settle_time {middles frequencies event args} {
             [dict get $options -ppm] [expr {1e9 * [lindex $middles $k]}] $tail]
     }
     expr {[lindex $middles $k+1] - $event}
+}
+
+# Running mean over span values, with the mean of their times
+proc wave::running_mean {times values span} {
+    if {![string is integer -strict $span] || $span < 1} {
+        error "running mean needs a span of at least 1, not \"$span\""
+    }
+    if {[llength $times] != [llength $values]} {
+        error "running mean: [llength $times] times for [llength $values] values"
+    }
+    if {[llength $values] < $span} {
+        error "running mean: [llength $values] values, at least $span needed"
+    }
+    set time_sum 0.0
+    set value_sum 0.0
+    foreach t [lrange $times 0 $span-1] value [lrange $values 0 $span-1] {
+        set time_sum [expr {$time_sum + $t}]
+        set value_sum [expr {$value_sum + $value}]
+    }
+    set mean_times [list [expr {$time_sum / $span}]]
+    set means [list [expr {$value_sum / $span}]]
+    for {set k $span} {$k < [llength $values]} {incr k} {
+        set time_sum [expr {$time_sum + [lindex $times $k] - [lindex $times $k-$span]}]
+        set value_sum [expr {$value_sum + [lindex $values $k] - [lindex $values $k-$span]}]
+        lappend mean_times [expr {$time_sum / $span}]
+        lappend means [expr {$value_sum / $span}]
+    }
+    list $mean_times $means
 }
 
 # Pushing, residual and residual share from {vdd f_low f_high} points

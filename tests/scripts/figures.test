@@ -44,6 +44,20 @@ test push-6 {small pushing uses the 50 ppm floor} -body {
     format %.4f [dict get [wave::push_residual $points] residual_share]
 } -result 0.1653
 
+# A case from the second review of the plan: f_low moves -200, 0 and +200 ppm and the rebuilt
+# f_low -100, 0 and +100 ppm. Pushing is taken from the 1.80 V value, 200 ppm, so the share is
+# 100 / 50 = 2, a miss; the span of 400 ppm would have read 1.0, a pass.
+test push-review {pushing from the 1.80 V point, not the span} -body {
+    set low 1.2e9
+    set high 2.4e9
+    set points [list \
+        [list 1.62 [expr {$low * (1 - 200e-6)}] [expr {$high * (1 - 100e-6)}]] \
+        [list 1.80 $low $high] \
+        [list 1.98 [expr {$low * (1 + 200e-6)}] [expr {$high * (1 + 100e-6)}]]]
+    set result [wave::push_residual $points]
+    list [format %.1f [dict get $result pushing_ppm]] [format %.2f [dict get $result residual_share]]
+} -result {200.0 2.00}
+
 test push-7 {no point at 1.80 V} -body {
     wave::push_residual {{1.62 1.204e9 2.400e9} {1.98 1.213e9 2.415e9}}
 } -returnCodes error -result {no push point at 1.80 V}

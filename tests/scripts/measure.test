@@ -267,4 +267,32 @@ test settle-3 {not settled at the end of the record} -body {
     wave::settle_time $middles $frequencies 0.0
 } -returnCodes error -match glob -result {settling: still outside 100 ppm*}
 
+# running mean: a step from 1 to 3 over a span of 2, times 0 to 4
+test mean-1 {running mean of a step} -body {
+    wave::running_mean {0 1 2 3 4} {1 1 3 3 3} 2
+} -result {{0.5 1.5 2.5 3.5} {1.0 2.0 3.0 3.0}}
+
+test mean-2 {span of one returns the input} -body {
+    lindex [wave::running_mean {0 1 2} {5 7 9} 1] 1
+} -result {5.0 7.0 9.0}
+
+test mean-3 {a jitter of +-300 ppm averages out over 32 periods} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k < 64} {incr k} {
+        lappend times [expr {$k * 0.4e-9}]
+        lappend values [expr {2.4e9 * (1.0 + ($k % 2 ? 300e-6 : -300e-6))}]
+    }
+    set means [lindex [wave::running_mean $times $values 32] 1]
+    expr {abs([lindex $means end] / 2.4e9 - 1.0) < 1e-9}
+} -result 1
+
+test mean-4 {fewer values than the span} -body {
+    wave::running_mean {0 1} {1 2} 3
+} -returnCodes error -result {running mean: 2 values, at least 3 needed}
+
+test mean-5 {unequal lists} -body {
+    wave::running_mean {0 1 2} {1 2} 1
+} -returnCodes error -result {running mean: 3 times for 2 values}
+
 cleanupTests

@@ -57,6 +57,19 @@ test tank-2 {low run settled in the high mode gives no t_low_ns} -setup {
     file delete -force $folder
 } -result {0 0 1 1 1}
 
+test tank-2b {a high mode that settles at 280 mV gives no t_high_ns and no error} -setup {
+    set folder [signals::temp_dir weak]
+    file copy [file join $tank tank_low.dat] [file join $folder tank_low.dat]
+    write_vd $folder tank_high.dat $tank_times [signals::startup $tank_times 2.42e9 1e-3 0.28 3e-9 5e-9]
+} -body {
+    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    list [dict get $result status] [dict exists $result figures t_high_ns] \
+        [near [figure $result amp_high_mv] 280.0 0.5] [dict exists $result figures ratio] \
+        [string match "*high mode peaks at 2*under 300 mV*" [dict get $result stderr]]
+} -cleanup {
+    file delete -force $folder
+} -result {0 0 1 1 1}
+
 test tank-3 {peaks of the other mode before start-up are passed over} -setup {
     set folder [signals::temp_dir passover]
     # a 400 mV high-mode burst near 20 ns, then the low mode from 10 uV
@@ -260,6 +273,9 @@ write_log [file join $macro sequencer.log] {
 
 test macro-1 {all figures} -body {
     set result [signals::run_post macro_post.tcl $macro]
+    # Settling is read from a 32-period running mean, 13.2 ns at 2.42 GHz, which raises the 2 %
+    # exponential glide of 10 ns by sinh(a) / a with a = 13.2 / 20.
+    set half [expr {32.0 / 2.42e9 / 2.0 / 10e-9}]
     # 37.8125 MHz over 450 ns is 17.016 counts and 75.625 MHz over 270 ns is 20.419
     list [dict get $result status] \
         [near [figure $result f_low_ghz] 1.21 1e-6] \
@@ -271,7 +287,7 @@ test macro-1 {all figures} -body {
         [near [figure $result count_error] 1.581 0.002] \
         [near [figure $result div_low] 32.0 1e-3] \
         [near [figure $result div_high] 32.0 1e-3] \
-        [near [figure $result settle_ns] [expr {10.0 * log(200.0) - 0.05}] 0.5]
+        [near [figure $result settle_ns] [expr {10.0 * log(200.0 * sinh($half) / $half) - 0.05}] 0.5]
 } -result {0 1 1 1 1 1 17 22 1 1 1 1}
 
 test macro-2 {no sequencer log} -setup {
