@@ -82,3 +82,15 @@ sequencer.log. An adc_bridge whose low threshold was below its high threshold pu
 during an edge, and Verilog saw two rising edges; both thresholds are now vdd/2. With the .vvp
 missing, the first sequencer deck printed a count error of 0 and exited 0; every figure now
 starts at -1 and the deck quits with an error when a window is missing.
+
+Measurements that voided good runs
+----------------------------------
+At ss_hot the high mode stays at 289 mV, and the tank script exited with an error, which made
+signoff drop the ratio of that run as well. A tank that never reaches 300 mV now gives no
+t_high_ns and a note, so that only the start-up row misses. In the macro bench the divide ratio
+of the low window failed because the first fout edge of the gate had no tank crossing before it
+inside the window; the tank crossings are now taken from the whole record. The last gate_end line
+of the sequencer log is written one clk cycle after valid, so the run was extended to 1755 ns.
+Settling read from single periods never stayed within 100 ppm, because the coil noise and the
+time step give each period a few hundred ppm of jitter; it is now read from a 32-period running
+mean.

@@ -1,0 +1,228 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work, by reviewers who had
+no part in it, and a second set of cases came later from another reading of the plan. Each
+finding below was worked through in the design, and the table says what covers it now. Figures
+are from the schematic, from the runs named (``signoff sim signoff/furtwin.toml BENCH --corner
+CORNER --samples 0`` unless another command is given). A finding whose run is not built yet
+names the run planned for it and stays open.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Status
+   * - 1
+     - The complementary stack does not fit at ss_cold (1.62 V, 0 C): Vsg_p plus Vgs_n is
+       1.80 V at 300/100 um and 1.61 V with the planned body bias, so the tail has nothing left.
+     - blocker
+     - The NMOS gates take the opposite drain through 1 pF MIM caps and their DC from a
+       replica (vgn), so Vgs_n no longer stacks. The planned wells stay (vbn 0.46 V,
+       vbp vdd - 0.41 V).
+     - tank bench at ss_cold and ss_hot prints the tail voltage and the primary cell's current
+       from the transient (vtail_*_mv, icell_*_ma).
+     - ss_cold: 402/265 mV, 2.72/2.63 mA (low/high mode); ss_hot: 427/291 mV, 2.87/2.76 mA.
+       The high mode is under the 2.7 mA budget at ss_cold, open.
+   * - 2
+     - The mode gates sit in the transmission-gate dead zone at ss_cold, so the low mode could
+       win in the high window.
+     - blocker
+     - High-set wells switched to the tank common mode while mode is 1 (see case 15), low set
+       on the rails; both sets 120/120 um.
+     - gates bench, Ron from 0.6 to 1.1 V of channel (make review); tank bench gives no t_*_ns
+       in the wrong mode.
+     - Worst Ron of the high set (with the damping resistor in parallel): 47 ohm tt, 80 ohm
+       ss_hot, 137 ohm ss_cold, 15 ohm ff_cold, over the 55 ohm budget at ss. Every tank and
+       macro run so far settled in the selected mode. The suppression run at codes 0, 4 and
+       7 is not built yet. Open.
+   * - 3
+     - A gm target of 2.5/Rp needs pairs of 1.2 to 1.5 pF a coil and pulls f_high to 2.14 GHz.
+     - major
+     - 300/100 um pairs at L = 0.15 um and a MIM pair sized from the measured rest.
+     - gm_ac bench: differential G and the capacitance beside the MIM at 1.2 and 2.4 GHz;
+       own rows cell_capacitance_low and _high (at most 0.6 pF); tank frequencies.
+     - G -13.2 mS tt, -12.2 mS ss_hot; 0.35 to 0.38 pF at every corner. The 1.6/Rp budget
+       (about 15 mS at ss_hot) is not reached, and the high mode peaks at 289 mV at ss_hot
+       (see row startup_high). f_low 1.160 to 1.291 GHz and f_high 2.255 to 2.526 GHz over the
+       corners, inside the divider's range.
+   * - 4
+     - Tails switched at their gates take 35 to 50 ns, while the kick's high-mode half decays
+       in 0.86 ns.
+     - major
+     - Drain-switched groups, a 250 uA gate-line master, cancellation caps, and 0.1 mA a cell
+       kept alive while en is low.
+     - tank bench prints the time at which the primary tail current reaches 90 % (t90_*_ns)
+       and the anti-symmetric tank voltage in the 0.2 ns after it (kick_anti_*_uv).
+     - tt: 0.27 ns, 210/352 uV; ss_cold: 0.37 ns, 233/249 uV; ff_cold: 0.21 ns, 200/402 uV.
+       Covered.
+   * - 5
+     - With a fixed K a bead raises M by 1.8 pH only, and drop_ppm reads near 0.
+     - major
+     - K = (1.8 nH + b)/(3.0 nH + b) in the transformer.
+     - ``tclsh tests/bench/bead_linear.tcl`` (in make check): a linear tank must give 624 +- 5
+       ppm, and a copy patched with K frozen at 0.6 must miss the row. The patch is also the
+       [[fault]] on bead_shift.
+     - Linear tank 624.35 ppm, frozen K misses; bead bench at tt 623.5 ppm, high mode 0 ppm.
+       Covered.
+   * - 6
+     - 60 fF/V of divider input change alone misses -40 dBc at ff_cold.
+     - major
+     - At most 30 fF/V a coil for everything on vdiv; the first stage taps the tank through
+       206 fF and its bias leg has its own decoupled gate.
+     - divider bench: input capacitance change for vdiv +-20 mV (dcin_ff_per_v); spur bench at
+       every corner.
+     - -0.6 to 1.8 fF/V over the corners; spur -69 to -80 dBc over the corners in both modes.
+       Covered.
+   * - 7
+     - 34 runs at 10 min each take 42 min on 8 cores.
+     - major
+     - Short benches built on the tank; every deck timed once at tt.
+     - Time and steps from each deck's log at tt (ms a step).
+     - See the timing table below. The macro bench takes about 9 min at tt, over the 6 min
+       budget. Open.
+   * - 8
+     - A dead tank can give a live-looking count, since an AC-coupled CML stage free-runs.
+     - major
+     - The clock inputs of the first stage and its dummy sit 100 mV apart (40 mV was not
+       enough); the macro bench starts with a window at en low.
+     - macro bench dead window (count_error expects zero); divider bench and its own row
+       divider_dead at every corner.
+     - Dead window counted 0 at every corner; dead_edges 0 at every corner. Covered.
+   * - 9
+     - Supply pushing appears in f_low alone, because the low mode is supply-limited.
+     - major
+     - The low mode is now current-limited by damping resistors, so both modes follow the
+       tail current.
+     - push bench at tt prints both amplitudes and frequencies at 1.62, 1.80 and 1.98 V.
+     - tt: amplitudes 1004/1086/1158 mV low and 378/438/489 mV high; f_low falls 495 ppm to
+       1.98 V while f_high rises 577 ppm. residual_share 8.6. Open (row push_residual).
+   * - 10
+     - A linear capacitance in the Verilog-A tank cannot hold 0.2 %.
+     - major
+     - Charge q(v) fitted over the full swing.
+     - Model bench at every corner, and the cell check at 0.19 and 0.7 V of drive, planned
+       with the model.
+     - Not built. Open.
+   * - 11
+     - 28-bit counts wrap silently.
+     - minor
+     - 32-bit saturating counts and an overflow flag.
+     - Icarus bench with a 5-bit copy and a gate longer than its range (tests/rtl, in make
+       check).
+     - Saturates at 31 with overflow set. Covered.
+   * - 12
+     - A configuration of kind models never judges DRC or LVS.
+     - major
+     - signoff/core.toml of kind analog with the drawn core.
+     - The layout fault, caught by core.toml's lvs, planned with the layout.
+     - Not built. Open.
+   * - 13
+     - A mirror-symmetric schematic never seeds a new mode after a mode change.
+     - major
+     - The macro bench injects each coil's thermal noise (4kTR of its 2.8 ohm at 300 K,
+       seeded trrandom held 99.73 ps); the tank bench keeps the 1 mV kick as its only seed.
+     - macro bench counts right in both windows; settle_ns.
+     - Counts 17 to 19 (low) and 33 to 38 (high), count_error 0.34 to 0.77 over the corners;
+       settling 25 ns at tt. Covered.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Status
+   * - 14
+     - Devices wide enough for the body-biased stack carry about 4 pF a coil against a 0.6 pF
+       budget.
+     - blocker
+     - As finding 1: the MIM-coupled NMOS gates let 300/100 um pairs fit.
+     - own rows cell_capacitance_low and _high, gm_ac bench, every corner.
+     - 0.33 to 0.38 pF. Fixed.
+   * - 15
+     - Mode-gate wells held near the channel are forward-biased by the low mode's 0.7 V swing.
+     - major
+     - High-set wells switched to the tank common mode (sensed through 10 kohm from each node)
+       only while mode is 1, to vss and vdd otherwise; the low set stays on the rails.
+     - own rows gate_well_forward_low and _high (at most 400 mV), tank bench, every corner.
+     - Low mode -114 to -30 mV (reverse), high mode 141 to 290 mV over the corners. Fixed.
+   * - 16
+     - With layout keys on the leaf cells, the core's tank routing is in neither netlist, and
+       1 ohm a lead costs the high mode a quarter of its swing at ss.
+     - major
+     - The layout key goes on core itself, and the tank and spur benches use its extracted
+       netlist with the lead resistance.
+     - Planned with the layout; the rule is in the README's layout section.
+     - Not built. Open.
+   * - 17
+     - Pushing was undefined, and taken as the span it lets twice the allowed residual pass.
+     - major
+     - pushing_ppm is the largest change of f_low from its 1.80 V value, the reference of the
+       residual.
+     - tests/scripts/figures.test, case push-review: the case's numbers give a share of 2.0.
+     - Fixed.
+
+Run times at tt
+---------------
+The time of one run of each deck at tt, from its run folder (the first and last files that the
+run wrote), while four to nine other runs shared the eight cores. Steps are the transient points
+of every analysis in the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Steps
+     - Wall time
+     - ms a step
+   * - macro
+     - 130,824
+     - 531 s
+     - 4.1
+   * - tank
+     - 84,264
+     - 236 s
+     - 2.8
+   * - bead
+     - 129,222
+     - 284 s
+     - 2.2
+   * - push
+     - 172,782
+     - 274 s
+     - 1.6
+   * - spur
+     - 148,840
+     - 338 s
+     - 2.3
+   * - noise
+     - 22,481
+     - 44 s
+     - 2.0
+   * - divider
+     - 53,608
+     - 98 s
+     - 1.8
+   * - gm_ac
+     - AC only
+     - 2 s
+     -
+   * - sequencer (benches/sequencer.sp, plain ngspice)
+     - 19,322
+     - 4 to 8 s
+     - 0.2 to 0.4

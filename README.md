@@ -51,12 +51,29 @@ divider chain, its dummy and the output buffer are on vdiv. The transformer is a
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), with the kit's models at the
-corners of the locked limits. Each names its run: `signoff sim signoff/furtwin.toml BENCH
---corner CORNER --samples 0`. The full table of every row at every corner is written by `make
-check` into build/signoff/furtwin/.
+All figures are from the schematic (no block is drawn yet), with the kit's models at the four
+corners of the locked limits (tt; ss at 1.62 V and 0 C or 70 C; ff at 1.98 V and 0 C). Each comes
+from `signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0`, with the bench named in
+the table; `make typ` is the macro run at tt.
 
-RESULTS_TABLE
+| Figure | tt | ss_cold | ss_hot | ff_cold | Bench | Limit |
+|---|---|---|---|---|---|---|
+| Ratio, whole macro | 0.5134 | 0.5144 | 0.5128 | 0.5127 | macro | 0.49 to 0.52 at tt |
+| f_low, f_high (GHz), whole macro | 1.2170, 2.3707 | 1.1581, 2.2516 | 1.1510, 2.2447 | 1.2894, 2.5150 | macro | |
+| Amplitude low, high (mV, differential peak) | 1085, 438 | 999, 333 | 1006, 293 | 1139, 594 | macro | |
+| Count error (counts) | 0.75 | 0.77 | 0.67 | 0.34 | macro | at most 1 |
+| Divide ratio low, high | 32.000, 31.9999 | 32.000, 31.999 | 32.000, 31.998 | 32.000, 32.000 | macro | 31.97 to 32.03 |
+| Power low, high (mW) | 17.98, 17.82 | 14.26, 14.04 | 15.08, 14.79 | 21.91, 21.85 | macro | 30 at tt |
+| Settling after a mode change (ns) | 25 | 80 | 58 | not settled | macro | 200, stretch |
+| Ratio, core and first divider stages | 0.5118 | 0.5127 | 0.5111 | 0.5112 | tank | 0.49 to 0.52, within 0.5 % of tt |
+| Start-up low, high (ns) | 6.9, 17.4 | 8.1, 28.5 | 9.8, peaks at 289 mV | 4.5, 7.3 | tank | 100 |
+| Bead, ratio drop (ppm) | 623.5 | | | | bead | 565 to 685 |
+| Push residual share | 8.6 | 11.3 | not measured | | push | at most 1 |
+| Ripple spur low, high (dBc) | -74.0, -87.2 | -72.1, -80.3 | -69.0, -70.2 | -79.7, -77.4 | spur | -40 |
+| High-mode phase noise at 1 MHz (dBc/Hz, Leeson estimate) | -103.8 | -102.7 | -100.6 | -105.9 | noise | -115, stretch |
+
+The ratio over ten mismatch samples at tt, and the row tables at every corner, come from `make
+check`. Start-up at ss_hot and the push residual miss their limits and are open.
 
 Open rows and parts are listed with their reasons in signoff/pending. The design review of the
 plan and its status are in doc/design_review.rst, and the design failures met on the way are in
@@ -92,12 +109,34 @@ Benches that change modes inject each coil's thermal noise (4kTR of its 2.8 ohm,
 trrandom) so that the new mode has something to grow from in a schematic whose halves are exact
 mirror images. The tank bench has only the 1 mV kick on pp-pn.
 
+## Logic
+
+mode_sequencer (rtl/mode_sequencer.sv) starts in the high mode after reset and then alternates.
+Each window drives mode, waits blank_cycles clk cycles and counts fout edges for gate_cycles
+cycles. fout runs a 4-bit Gray counter in its own domain, whose two-flop synchronised copy is
+accumulated in the clk domain into a saturating count, so a stopped fout reads zero and a count
+that would wrap saturates and sets overflow.
+
+| Port | Width | Function |
+|---|---|---|
+| clk, rst_n | 1 | bench clock (50 MHz); asynchronous reset, released synchronously |
+| fin | 1 | fout of the macro |
+| blank_cycles, gate_cycles | 16, 28 | static window settings |
+| mode | 1 | to the mode gates through sky130_fd_sc_hd buffers |
+| count_low, count_high | 32 | last count of each mode, saturating |
+| overflow | 1 | a held count is saturated |
+| valid | 1 | one clk cycle after each window's count is latched |
+
+In the macro bench it runs in Icarus through ngspice's d_cosim, behind one input and one output
+vector (benches/sequencer_cosim.sv, 3 blank and 24 gate cycles), and writes each window's times
+and count to sequencer.log in the run folder.
+
 ## Layout
 
 The core is not drawn yet. When it is, its layout key goes on the core itself rather than on its
 leaf cells, and the tank and spur benches use its single extracted netlist, with the resistance
-of the tank leads between the cells, because that routing carries the full tank current (1 ohm
-in a lead takes the high mode from 375 mV to 276 mV at ss).
+of the tank leads between the cells. That routing carries the full tank current, and by hand
+arithmetic about 1 ohm in each lead would take a quarter of the high mode's swing at ss.
 
 ## Use
 
