@@ -2,12 +2,12 @@
 .subckt gm_cell p n tail vbn vbp vgn vdd vss
 
 * PMOS pair in its n-well at vbp
-* 300 um keeps Vsg near 0.85 V at ss_cold with the well forward-biased, 0.25 pF per coil
+* 300 um keeps Vsg near 0.85 V at ss_cold with the well forward-biased
 xp1 p n vdd vbp sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
 xp2 n p vdd vbp sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
 
 * NMOS pair in an isolated p-well at vbn
-* 100 um gives gmn near 20 mS at 1.5 mA, 0.1 pF per coil
+* 100 um at 15 uA/um; with the PMOS the cell adds 0.33 to 0.38 pF beside its MIM (gm_ac bench)
 xn1 p gn1 tail vbn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 xn2 n gn2 tail vbn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 
@@ -16,7 +16,7 @@ xn2 n gn2 tail vbn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 p
 xcc1 gn1 n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc2 gn2 p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* gate bias, 4.4 kohm: the gates recover in 5 ns at en, and the tank sees 9 kohm, 3 % of its loss
+* gate bias, 4.4 kohm: the gates recover in 5 ns at en, and the tank sees 9 kohm, 1.3 % of its loss
 xrb1 vgn gn1 vss sky130_fd_pr__res_high_po_0p35 l=4
 xrb2 vgn gn2 vss sky130_fd_pr__res_high_po_0p35 l=4
 

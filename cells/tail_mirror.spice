@@ -12,7 +12,8 @@ xpc nbias pu vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=20 ad=29 as=31.9 pd
 
 * gate-line master, 250 uA
 * The units' drains step by 0.5 V at en and push charge into the gate line through Cgd.
-* A 250 uA diode brings it back within about 4 ns, where the 50 uA reference took 45 ns.
+* A 250 uA diode brings it back in about 4 ns (its 1/gm on the line's 10 pF), where the
+* 50 uA reference took 45 ns.
 xmaster nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * divider leg, 50 uA on its own drain
@@ -66,7 +67,7 @@ xkc2 nbias n2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * binary-weighted tails, each group of 0.5 mA units drawn as one device
 * One device per group carries the same mismatch as its units summed, in a quarter of the instances.
-* Switches are 15 um per 0.5 mA: about 35 ohm a unit, under 20 mV of drop.
+* Switches are 15 um per 0.5 mA: by hand about 35 ohm a unit, under 20 mV of drop.
 
 * primary cell
 xbp dbp nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2

@@ -6,7 +6,7 @@ xmp vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=1
 xmm pm nbias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * vbp, 0.42 V below vdd
-* a resistor, not a diode, so the n-well forward bias follows vdd exactly and the pushing does not see it
+* a resistor, not a diode, so that the n-well forward bias follows vdd exactly
 xrp vdd vbp vss sky130_fd_pr__res_high_po_0p35 l=2.9
 xcp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by reviewers who had
-no part in it, and a second set of cases came later from another reading of the plan. Each
-finding below was worked through in the design, and the table says what covers it now. Figures
-are from the schematic, from the runs named (``signoff sim signoff/furtwin.toml BENCH --corner
-CORNER --samples 0`` unless another command is given). A finding whose run is not built yet
-names the run planned for it and stays open.
+The findings below were raised against the plan before design work began, and a second set of
+cases was raised later from another reading of it. Each one was worked through in the design,
+and the table says what covers it now. Figures are from the schematic, from the runs named
+(``signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0`` unless another command is
+given). A finding whose run is not built yet names the run planned for it and stays open.
 
 Findings on the plan
 --------------------
