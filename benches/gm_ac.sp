@@ -14,11 +14,10 @@ xtail iref en code0 code1 code2 tail_p tail_s nbias div_bias vdd 0 tail_mirror
 xwell nbias vbn vbp vgn vdd 0 well_bias
 rdiv div_bias vdd 10k
 
-* cell under test and the secondary cell as the load of tail_s
-* 1 H across each pair holds the common mode at DC and is open at the test frequencies
+* cell under test, driven differentially, and the secondary cell as the load of tail_s
+* 1 H across the load pair holds it symmetric at DC and is open at the test frequencies.
 xcell p n tail_p vbn vbp vgn vdd 0 gm_cell
 xload sp sn tail_s vbn vbp vgn vdd 0 gm_cell
-lcm p n 1
 lcms sp sn 1
 vtest p pa dc 0 ac 0.5
 vtest2 pa n dc 0 ac 0.5

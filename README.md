@@ -72,8 +72,9 @@ the table; `make typ` is the macro run at tt.
 | Ripple spur low, high (dBc) | -74.0, -87.2 | -72.1, -80.3 | -69.0, -70.2 | -79.7, -77.4 | spur | -40 |
 | High-mode phase noise at 1 MHz (dBc/Hz, Leeson estimate) | -103.8 | -102.7 | -100.6 | -105.9 | noise | -115, stretch |
 
-The ratio over ten mismatch samples at tt, and the row tables at every corner, come from `make
-check`. Start-up at ss_hot and the push residual miss their limits and are open.
+Over ten fixed-seed mismatch samples at tt the core ratio spans 0.5115 to 0.5122, within 0.09 %
+of its typical value, and over the corners it stays within 0.19 % (tank bench in `make check`,
+schematic). Start-up at ss_hot and the push residual miss their limits and are open.
 
 Open rows and parts are listed with their reasons in signoff/pending. The design review of the
 plan and its status are in doc/design_review.rst, and the design failures met on the way are in
