@@ -51,7 +51,7 @@ Findings on the plan
        own rows cell_capacitance_low and _high (at most 0.6 pF); tank frequencies.
      - G -13.2 mS tt, -12.2 mS ss_hot; 0.35 to 0.38 pF at every corner. The 1.6/Rp budget
        (about 15 mS at ss_hot) is not reached, and the high mode peaks at 289 mV at ss_hot
-       (see row startup_high). f_low 1.160 to 1.291 GHz and f_high 2.255 to 2.526 GHz over the
+       (see row startup_high). f_low 1.152 to 1.291 GHz and f_high 2.255 to 2.526 GHz over the
        corners, inside the divider's range.
    * - 4
      - Tails switched at their gates take 35 to 50 ns, while the kick's high-mode half decays
@@ -87,7 +87,7 @@ Findings on the plan
      - Short benches built on the tank; every deck timed once at tt.
      - Time and steps from each deck's log at tt (ms a step).
      - See the timing table below. The macro bench takes about 9 min at tt, over the 6 min
-       budget. Open.
+       budget. The whole of .ci/run on a clean clone took 22 min on 8 cores. Open.
    * - 8
      - A dead tank can give a live-looking count, since an AC-coupled CML stage free-runs.
      - major
