@@ -39,12 +39,10 @@ spur:
 		$(SIGNOFF) sim $(CONFIG) spur --corner $$corner --out build/spur_$$corner || exit 1; \
 	done
 
-# design review runs that gate nothing: gm cell admittance and mode-gate on-resistance
+# mode-gate on-resistance, a design review run that gates nothing
 review:
-	for bench in gm_ac gates; do \
-		for corner in tt ss_cold ss_hot ff_cold; do \
-			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/review_$${bench}_$$corner || exit 1; \
-		done; \
+	for corner in tt ss_cold ss_hot ff_cold; do \
+		$(SIGNOFF) sim $(CONFIG) gates --corner $$corner --out build/review_gates_$$corner || exit 1; \
 	done
 
 tests: $(LOGIC)

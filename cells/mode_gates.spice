@@ -19,7 +19,7 @@ xln2 pn mbb sn vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 p
 xlp2 pn mf sn vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 
 * high-mode set, bodies switched to the tank common mode while mode is 1
-* 120/120 um: worst Ron 47 ohm at tt over 0.6 to 1.1 V of channel (gates bench)
+* 120/120 um: worst Ron 51 ohm at tt over 0.6 to 1.1 V of channel (gates bench)
 xhn1 pp mf sn bn sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 xhp1 pp mbb sn bp sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 xhn2 pn mf sp bn sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5

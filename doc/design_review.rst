@@ -22,7 +22,8 @@ Findings on the plan
      - Status
    * - 1
      - The complementary stack does not fit at ss_cold (1.62 V, 0 C): Vsg_p plus Vgs_n is
-       1.80 V at 300/100 um and 1.61 V with the planned body bias, so the tail has nothing left.
+       1.80 V at 300/100 um and 1.61 V with the planned body bias (single-device DC runs in
+       plain ngspice), so the tail has nothing left.
      - blocker
      - The NMOS gates take the opposite drain through 1 pF MIM caps and their DC from a
        replica (vgn), so Vgs_n no longer stacks. The planned wells stay (vbn 0.46 V,
@@ -39,8 +40,8 @@ Findings on the plan
        on the rails; both sets 120/120 um.
      - gates bench, Ron from 0.6 to 1.1 V of channel (make review); tank bench gives no t_*_ns
        in the wrong mode.
-     - Worst Ron of the high set (with the damping resistor in parallel): 47 ohm tt, 80 ohm
-       ss_hot, 137 ohm ss_cold, 15 ohm ff_cold, over the 55 ohm budget at ss. Every tank and
+     - Worst Ron of the high set (with the damping resistor in parallel): 51 ohm tt, 84 ohm
+       ss_hot, 142 ohm ss_cold, 17 ohm ff_cold, over the 55 ohm budget at ss. Every tank and
        macro run so far settled in the selected mode. The suppression run at codes 0, 4 and
        7 is not built yet. Open.
    * - 3

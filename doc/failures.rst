@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each note gives what failed, why, and what was changed. They are in the order in which they
-were met.
+were met. The figures in a note come from plain ngspice runs of the schematic as it stood at the
+time, mostly the tank bench or a cut-down copy of it at tt, and the current design does not
+reproduce them; the figures of the current design are in the README.
 
 Complementary stack at ss_cold
 ------------------------------
@@ -93,4 +95,6 @@ inside the window; the tank crossings are now taken from the whole record. The l
 of the sequencer log is written one clk cycle after valid, so the run was extended to 1755 ns.
 Settling read from single periods never stayed within 100 ppm, because the coil noise and the
 time step give each period a few hundred ppm of jitter; it is now read from a 32-period running
-mean.
+mean. The gm_ac bench first held its cell with a 1 H inductor across the same nodes as its two
+test sources, a loop that left the operating point singular, so ngspice fell back to a transient
+one; the inductor on the cell under test is gone.

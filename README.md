@@ -89,8 +89,9 @@ a tail does not fit in 1.62 V at ss_cold. The NMOS sit in an isolated p-well at 
 
 Two 480 ohm poly resistors sit where the high-mode gates sit (pp-sn, pn-sp). They carry no
 current in the high mode and halve the low mode's tank resistance, so that the low mode's swing
-is set by the tail current (about 1.1 V differential) rather than clipped by the rails, where
-device capacitance moved the low mode by 4 % and the ratio by 3 %.
+is set by the tail current (1086 mV differential peak, tank bench at tt) rather than clipped by the
+rails. In the first-cut tank, a plain ngspice run at tt, device capacitance at the clipped swing
+moved the low mode by 4 % and the ratio by 3 %.
 
 The high-mode gate set has its wells switched to the tank common mode while mode is 1, and to
 vss and vdd otherwise, so that the low mode's swing never forward-biases them. The low-mode set
@@ -144,7 +145,8 @@ arithmetic about 1 ohm in each lead would take a quarter of the high mode's swin
     make typ      # the whole macro at typical in both modes: f_low, f_high, ratio, amplitudes
     make check    # builds from source, runs the script tests, then signoff run on each configuration
 
-`make tank`, `make spur` and `make review` run single benches. The project needs these tools
+`make tank` and `make spur` run single benches, and `make review` the mode-gate on-resistance at
+every corner. The project needs these tools
 of the machine, which CI checks for and does not install:
 
 | Tool | Used for |
