@@ -61,8 +61,8 @@ save v(genp) v(genn) v(vdiv) v(out) v(inp) v(inn) i(vchain) i(vdummy) i(vload) i
 
 * input capacitance at 1.2 and 2.4 GHz, nominal and +-20 mV on vdiv
 * A 5 mV tone pair is read from a transient. An .ac would use an operating
-* point without the TSPC .ic values, where Newton fails on the floating TSPC
-* nodes and the CML latches come out metastable.
+* point without the TSPC .ic values, which can leave a TSPC latch near
+* mid-rail.
 alter @vsinep[sin] = [ 1.0 5e-3 2.4e9 0 0 ]
 alter @vsinen[sin] = [ 1.0 -5e-3 2.4e9 0 0 ]
 alter vburst dc = 8.333e-3
@@ -168,10 +168,10 @@ let p_dummy_load_mw = load_avg * 1e3
 let p_buffer_mw = buffer_avg * 1e3
 print p_div_mw p_dummy_load_mw p_buffer_mw
 
-* dead from the start, inputs at their bias
+* dead from the start for 20 us, inputs at their bias
 alter @vsinep[sin] = [ 1.0 0 1.2e9 0 0 ]
 alter @vsinen[sin] = [ 1.0 0 1.2e9 0 0 ]
-tran 50p 300n 0 1n
+tran 1n 20u 0 2n
 let above = v(out) gt (v(vdiv) / 2)
 let points = length(above)
 let start_edges = mean(abs(above[1,points-1] - above[0,points-2]) gt 0.5) * (points - 1)
@@ -179,9 +179,15 @@ print start_edges
 
 * dead tank, 120 ns of 1.2 GHz at 1.2 V differential and a 3.3 ns decay
 * The burst is below 1 nV by 190 ns. The second stage can ring on for up to
-* 40 ns after the first stops, so the dead window starts at 200 ns.
+* 40 ns after the first stops, so the dead window starts at 200 ns and runs
+* for 20 us, long enough for leakage to move an unkept TSPC node. The step
+* limit is 1 ns. Truncation error keeps the steps small during the burst,
+* which gives the same fout edges up to 125 ns as a 50 ps limit, and the
+* quiet tail runs at the limit. The edges during the decay depend on the
+* step sequence (13 or 16 at ss_cold), because the first stage toggles at
+* random while the burst falls through its sensitivity.
 alter vburst dc = 1
-tran 5p 400n 0 50p
+tran 1n 20.2u 0 1n
 let above = v(out) gt (v(vdiv) / 2)
 let points = length(above)
 let edges = abs(above[1,points-1] - above[0,points-2]) gt 0.5
@@ -190,8 +196,8 @@ let live_edges = mean(edges * (later lt 200e-9)) * (points - 1)
 let dead_edges = mean(edges * (later ge 200e-9)) * (points - 1)
 let first_stage = v(xdivider.d1p) - v(xdivider.d1n)
 let second_stage = v(xdivider.d2p) - v(xdivider.d2n)
-meas tran first_swing pp first_stage from=200e-9 to=400e-9
-meas tran second_swing pp second_stage from=200e-9 to=400e-9
+meas tran first_swing pp first_stage from=200e-9 to=20.2e-6
+meas tran second_swing pp second_stage from=200e-9 to=20.2e-6
 let dead_first_mv = first_swing * 1e3
 let dead_second_mv = second_swing * 1e3
 print live_edges dead_edges dead_first_mv dead_second_mv

@@ -5,19 +5,19 @@
 
 vsup vdd 0 {vdd}
 iref vdd iref 50u
-rref vdd iref 1meg
+rref vdd iref 10meg
 ven en 0 {vdd}
 rc2 vdd code2 1k
 rc1 code1 0 1k
 rc0 code0 0 1k
-xtail iref en code0 code1 code2 tail_p tail_s nbias div_bias vdd 0 tail_mirror
-xwell nbias vbn vbp vgn vdd 0 well_bias
+xtail iref en code0 code1 code2 tail_p tail_s nbias vcn div_bias vdd 0 tail_mirror
+xwell nbias vcn vbp vgn vdd 0 well_bias
 rdiv div_bias vdd 10k
 
 * cell under test, driven differentially, and the secondary cell as the load of tail_s
 * 1 H across the load pair holds it symmetric at DC and is open at the test frequencies.
-xcell p n tail_p vbn vbp vgn vdd 0 gm_cell
-xload sp sn tail_s vbn vbp vgn vdd 0 gm_cell
+xcell p n tail_p vbp vgn vdd 0 gm_cell
+xload sp sn tail_s vbp vgn vdd 0 gm_cell
 lcms sp sn 1
 vtest p pa dc 0 ac 0.5
 vtest2 pa n dc 0 ac 0.5

@@ -28,9 +28,9 @@ vdivsup vdivsupply 0 {vdiv}
 rdivsup vdivsupply vdiv 0.2
 vlogic logic 0 {vdd}
 
-* 50 uA reference with 1 Mohm of output resistance
+* 50 uA reference, a cascoded source with 10 Mohm of output resistance
 iref vdd iref 50u
-rref vdd iref 1meg
+rref vdd iref 10meg
 
 * en, 100 ps edge through 200 ohm; mid code 4
 ven ens 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})

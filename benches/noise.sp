@@ -12,9 +12,9 @@ rsup vsupply vdd 0.2
 
 * 50 uA references with 1 Mohm of output resistance
 iref vdd iref 50u
-rref vdd iref 1meg
+rref vdd iref 10meg
 iref2 vdd iref2 50u
-rref2 vdd iref2 1meg
+rref2 vdd iref2 10meg
 
 * en at 5.003 ns, mid code, high mode
 ven ens 0 pwl(0 0 5.003n 0 5.103n {vdd})
@@ -31,10 +31,10 @@ ikick pn pp pwl(0 0 5.003n 0 5.023n 36u 5.103n 36u 5.123n 0)
 rdiv div_bias vdd 10k
 
 * gm cell with its own bias, its tank shorted by 1 ohm, for the noise current
-xtail2 iref2 vdd code0 code1 code2 tail2 tail2s nbias2 div2 vdd 0 tail_mirror
-xwell2 nbias2 vbn2 vbp2 vgn2 vdd 0 well_bias
-xcell2 p2 n2 tail2 vbn2 vbp2 vgn2 vdd 0 gm_cell
-xload2 p2s n2s tail2s vbn2 vbp2 vgn2 vdd 0 gm_cell
+xtail2 iref2 vdd code0 code1 code2 tail2 tail2s nbias2 vcn2 div2 vdd 0 tail_mirror
+xwell2 nbias2 vcn2 vbp2 vgn2 vdd 0 well_bias
+xcell2 p2 n2 tail2 vbp2 vgn2 vdd 0 gm_cell
+xload2 p2s n2s tail2s vbp2 vgn2 vdd 0 gm_cell
 rshort p2 n2 1
 rshorts p2s n2s 1
 rdiv2 div2 vdd 10k

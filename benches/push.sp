@@ -7,53 +7,25 @@ option numdgt=12
 set wr_singlescale
 set wr_vecnames
 
-* 1.62 V
-alterparam supply=1.62
-alterparam divsupply=1.62
-alterparam modesel=0
-reset
-save v(pp) v(pn)
-tran 4p 115n 0 4p
-let vd = v(pp) - v(pn)
-wrdata push_low_1.62.dat vd
-alterparam modesel=1
-reset
-save v(pp) v(pn)
-tran 4p 90n 0 4p
-let vd = v(pp) - v(pn)
-wrdata push_high_1.62.dat vd
+* mode pin and run length of each mode, as in the tank bench
+set modes = ( low high )
+set selects = ( 0 1 )
+set stops = ( 180n 140n )
 
-* 1.80 V
-alterparam supply=1.80
-alterparam divsupply=1.80
-alterparam modesel=0
+foreach vdd 1.62 1.80 1.98
+alterparam supply = $vdd
+alterparam divsupply = $vdd
+foreach k 1 2
+set mode = $modes[$k]
+alterparam modesel = $selects[$k]
 reset
 save v(pp) v(pn)
-tran 4p 115n 0 4p
+tran 4p $stops[$k] 0 4p
 let vd = v(pp) - v(pn)
-wrdata push_low_1.80.dat vd
-alterparam modesel=1
-reset
-save v(pp) v(pn)
-tran 4p 90n 0 4p
-let vd = v(pp) - v(pn)
-wrdata push_high_1.80.dat vd
+wrdata push_{$mode}_{$vdd}.dat vd
+end
+end
 
-* 1.98 V
-alterparam supply=1.98
-alterparam divsupply=1.98
-alterparam modesel=0
-reset
-save v(pp) v(pn)
-tran 4p 115n 0 4p
-let vd = v(pp) - v(pn)
-wrdata push_low_1.98.dat vd
-alterparam modesel=1
-reset
-save v(pp) v(pn)
-tran 4p 90n 0 4p
-let vd = v(pp) - v(pn)
-wrdata push_high_1.98.dat vd
 rusage totiter traniter trantime
 .endc
 .end

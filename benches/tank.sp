@@ -6,62 +6,30 @@ set num_threads=1
 option numdgt=12
 set wr_singlescale
 set wr_vecnames
-* low mode
-save v(pp) v(pn) v(sp) v(sn) i(vsup) v(xcore.tail_p) v(vdd) v(xcore.xgate.bn) v(xcore.xgate.bp)
-+ @m.xcore.xtail.xsbp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail.xs0p.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcore.xtail.xs1p.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail.xs2p.msky130_fd_pr__nfet_01v8[id]
-tran 4p 180n 0 4p
-let vd = v(pp) - v(pn)
-wrdata tank_low.dat vd
 
-* primary tail current through the drain switches, 90 % time after en
-let itail = @m.xcore.xtail.xsbp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail.xs0p.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail.xs1p.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail.xs2p.msky130_fd_pr__nfet_01v8[id]
-meas tran ion avg itail from=25n to=35n > /dev/null
-let i90 = 0.9*ion
-meas tran t90 when itail=$&i90 rise=1 from=5.003n > /dev/null
-let t90_ns = (t90 - 5.003e-9)*1e9
-let vanti = abs((v(pp) - v(pn)) - (v(sp) - v(sn)))/2
-let twin = t90 + 0.2e-9
-meas tran kick max vanti from=$&t90 to=$&twin > /dev/null
-let kick_uv = kick*1e6
-echo "t90_low_ns = $&t90_ns"
-echo "kick_anti_low_uv = $&kick_uv"
+* mode pin and run length of each mode
+* The post script's window opens 40 ns after en, and these lengths leave at least 150 periods
+* after it at 1.15 GHz and 2.24 GHz.
+set modes = ( low high )
+set selects = ( 0 1 )
+set stops = ( 180n 140n )
 
-* operating point while running: tail voltage and cell current
-meas tran vtail avg v(xcore.tail_p) from=60n to=100n > /dev/null
-meas tran irun avg itail from=60n to=100n > /dev/null
-let vtail_mv = vtail*1e3
-let icell_ma = irun*1e3
-echo "vtail_low_mv = $&vtail_mv"
-echo "icell_low_ma = $&icell_ma"
-
-* forward bias of the mode-gate junctions after en: high-set wells and low-set rails
-let lo1 = (v(pp) + v(pn) - abs(v(pp) - v(pn)))/2
-let lo2 = (v(sp) + v(sn) - abs(v(sp) - v(sn)))/2
-let lowest = (lo1 + lo2 - abs(lo1 - lo2))/2
-let hi1 = (v(pp) + v(pn) + abs(v(pp) - v(pn)))/2
-let hi2 = (v(sp) + v(sn) + abs(v(sp) - v(sn)))/2
-let highest = (hi1 + hi2 + abs(hi1 - hi2))/2
-let fwdn = v(xcore.xgate.bn) - lowest
-let fwdp = highest - v(xcore.xgate.bp)
-let fwdr = (highest - v(vdd) - lowest + abs(highest - v(vdd) + lowest))/2
-meas tran fwd1 max fwdn from=10n > /dev/null
-meas tran fwd2 max fwdp from=10n > /dev/null
-meas tran fwd3 max fwdr from=10n > /dev/null
-let fwd = (fwd1 + fwd2 + abs(fwd1 - fwd2))/2
-let fwd = (fwd + fwd3 + abs(fwd - fwd3))/2
-let fwd_mv = fwd*1e3
-echo "gate_well_fwd_low_mv = $&fwd_mv"
-
-* high mode
-alterparam modesel=1
+foreach k 1 2
+set mode = $modes[$k]
+alterparam modesel = $selects[$k]
 reset
-save v(pp) v(pn) v(sp) v(sn) i(vsup) v(xcore.tail_p) v(vdd) v(xcore.xgate.bn) v(xcore.xgate.bp)
+save v(pp) v(pn) v(sp) v(sn) i(vsup) v(vdd) v(xcore.tail_p) v(xcore.tail_s)
++ v(xcore.vgn) v(xcore.vbp) v(xcore.nbias)
++ v(xcore.xgate.bnl) v(xcore.xgate.bnh) v(xcore.xgate.bpl) v(xcore.xgate.bph)
 + @m.xcore.xtail.xsbp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail.xs0p.msky130_fd_pr__nfet_01v8[id]
 + @m.xcore.xtail.xs1p.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail.xs2p.msky130_fd_pr__nfet_01v8[id]
-tran 4p 120n 0 4p
+tran 4p $stops[$k] 0 4p
+
+* tank and pair nodes
 let vd = v(pp) - v(pn)
-wrdata tank_high.dat vd
+let tail_p = v(xcore.tail_p)
+let tail_s = v(xcore.tail_s)
+wrdata tank_{$mode}.dat vd pp pn sp sn vdd tail_p tail_s
 
 * primary tail current through the drain switches, 90 % time after en
 let itail = @m.xcore.xtail.xsbp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail.xs0p.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail.xs1p.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail.xs2p.msky130_fd_pr__nfet_01v8[id]
@@ -73,26 +41,51 @@ let vanti = abs((v(pp) - v(pn)) - (v(sp) - v(sn)))/2
 let twin = t90 + 0.2e-9
 meas tran kick max vanti from=$&t90 to=$&twin > /dev/null
 let kick_uv = kick*1e6
-echo "t90_high_ns = $&t90_ns"
-echo "kick_anti_high_uv = $&kick_uv"
+echo "t90_{$mode}_ns = $&t90_ns"
+echo "kick_anti_{$mode}_uv = $&kick_uv"
 
 * operating point while running: tail voltage and cell current
 meas tran vtail avg v(xcore.tail_p) from=60n to=100n > /dev/null
 meas tran irun avg itail from=60n to=100n > /dev/null
 let vtail_mv = vtail*1e3
 let icell_ma = irun*1e3
-echo "vtail_high_mv = $&vtail_mv"
-echo "icell_high_ma = $&icell_ma"
+echo "vtail_{$mode}_mv = $&vtail_mv"
+echo "icell_{$mode}_ma = $&icell_ma"
 
-* forward bias of the mode-gate junctions after en: high-set wells and low-set rails
+* bias settling: end of the last 2 ns window whose mean is 1 mV off the end value, for vgn,
+* vdd - vbp and the gate line; the means hide the tank's second harmonic on these nodes
+let stop = $stops[$k]
+let tail_start = stop - 10n
+let worst = 5.003e-9
+foreach node v(xcore.vgn) v(vdd)-v(xcore.vbp) v(xcore.nbias)
+  let level = $node
+  meas tran vend avg level from=$&tail_start to=$&stop > /dev/null
+  let from = 5.003e-9
+  while from < stop - 12n
+    let to = from + 2n
+    meas tran piece avg level from=$&from to=$&to > /dev/null
+    if abs(piece - vend) > 1m
+      if to > worst
+        let worst = to
+      end
+    end
+    let from = to
+  end
+end
+let settle_ns = (worst - 5.003e-9)*1e9
+echo "bias_settle_{$mode}_ns = $&settle_ns"
+
+* forward bias of the mode-gate junctions after en: the wells of both sets and the rails
 let lo1 = (v(pp) + v(pn) - abs(v(pp) - v(pn)))/2
 let lo2 = (v(sp) + v(sn) - abs(v(sp) - v(sn)))/2
 let lowest = (lo1 + lo2 - abs(lo1 - lo2))/2
 let hi1 = (v(pp) + v(pn) + abs(v(pp) - v(pn)))/2
 let hi2 = (v(sp) + v(sn) + abs(v(sp) - v(sn)))/2
 let highest = (hi1 + hi2 + abs(hi1 - hi2))/2
-let fwdn = v(xcore.xgate.bn) - lowest
-let fwdp = highest - v(xcore.xgate.bp)
+let bn = (v(xcore.xgate.bnl) + v(xcore.xgate.bnh) + abs(v(xcore.xgate.bnl) - v(xcore.xgate.bnh)))/2
+let bp = (v(xcore.xgate.bpl) + v(xcore.xgate.bph) - abs(v(xcore.xgate.bpl) - v(xcore.xgate.bph)))/2
+let fwdn = bn - lowest
+let fwdp = highest - bp
 let fwdr = (highest - v(vdd) - lowest + abs(highest - v(vdd) + lowest))/2
 meas tran fwd1 max fwdn from=10n > /dev/null
 meas tran fwd2 max fwdp from=10n > /dev/null
@@ -100,7 +93,8 @@ meas tran fwd3 max fwdr from=10n > /dev/null
 let fwd = (fwd1 + fwd2 + abs(fwd1 - fwd2))/2
 let fwd = (fwd + fwd3 + abs(fwd - fwd3))/2
 let fwd_mv = fwd*1e3
-echo "gate_well_fwd_high_mv = $&fwd_mv"
+echo "gate_well_fwd_{$mode}_mv = $&fwd_mv"
+end
 
 rusage totiter traniter trantime
 .endc

@@ -1,15 +1,16 @@
 * gm_cell: complementary cross-coupled negative-gm cell of one coil
-.subckt gm_cell p n tail vbn vbp vgn vdd vss
+.subckt gm_cell p n tail vbp vgn vdd vss
 
 * PMOS pair in its n-well at vbp
 * 300 um keeps Vsg near 0.85 V at ss_cold with the well forward-biased
 xp1 p n vdd vbp sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
 xp2 n p vdd vbp sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
 
-* NMOS pair in an isolated p-well at vbn
-* 100 um at 15 uA/um; with the PMOS the cell adds 0.33 to 0.38 pF beside its MIM (gm_ac bench)
-xn1 p gn1 tail vbn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-xn2 n gn2 tail vbn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* NMOS pair in its own isolated p-well, tied to the tail
+* 100 um at 15 uA/um. The well sits on the tail, which is as stiff as the cell's current and
+* needs no bias line of its own that would have to settle after en.
+xn1 p gn1 tail tail sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xn2 n gn2 tail tail sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 
 * NMOS gates coupled through MIM so that Vgs_n and Vsg_p do not stack
 * 1 pF against about 0.17 pF of gate keeps 85 % of the swing

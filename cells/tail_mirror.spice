@@ -1,23 +1,36 @@
 * tail_mirror: binary-weighted NMOS tails of both gm cells, switched at their drains
-.subckt tail_mirror iref en code0 code1 code2 tail_p tail_s nbias div_bias vdd vss
+.subckt tail_mirror iref en code0 code1 code2 tail_p tail_s nbias vcn div_bias vdd vss
 
-* reference, 50 uA
-* every unit is 10 reference widths at L = 1 um, where Vds = 0.3 V still gives 95 % of the current
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* reference, 50 uA, cascoded
+* The reference and its turn-around copy both have cascodes, with the reference's gate taken
+* above its own cascode, so the copy sits at the reference's Vds whatever vdd does.
+xref rs iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefc iref vcn rs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* turn-around, 250 uA
-xup pu iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpu pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
-xpc nbias pu vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+* turn-around, 262 uA
+* The PMOS copy's Vsd follows vdd while its diode's does not; at L = 4 um that moves its
+* current by 0.4 % over the supply range.
+xup us iref vss vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74
+xupc pu vcn us vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74
+xpu pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=4 nf=40 ad=232 as=243.6 pd=1612 ps=1692
+xpc nbias pu vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=4 nf=40 ad=232 as=243.6 pd=1612 ps=1692
 
-* gate-line master, 250 uA
-* The units' drains step by 0.5 V at en and push charge into the gate line through Cgd.
-* A 250 uA diode brings it back in about 4 ns (its 1/gm on the line's 10 pF), where the
-* 50 uA reference took 45 ns.
-xmaster nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* cascode gate, about 0.25 V above the cascodes' Vgs
+* The weak diode takes 16 uA from the turn-around line, so vcn stays put when vdd moves. The
+* resistor's 4 uA starts the loop, since with vcn at zero no current would reach the line.
+xcp vcs pu vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7
+xcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcs vcs vcn vss sky130_fd_pr__res_high_po_0p35 l=2
+xrcn vdd vcn vss sky130_fd_pr__res_high_po_0p35 l=100
+
+* gate-line master, 262 uA
+* The units' drains step by 0.5 V at en and push charge into the gate line through Cgd. The
+* master brings it back in a few ns, where the 50 uA reference took 45 ns. It runs at the units'
+* 3.1 uA/um, low enough that a unit at 0.3 V of Vds is well in saturation.
+xmaster nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * divider leg, 50 uA on its own drain
-xdiv div_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiv div_bias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * switch drives
 * en and the code bits only steer the drain switches, so the gate line never moves
@@ -53,39 +66,39 @@ xi2n g2 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=1
 * keep-alive, 0.1 mA a cell while en is low
 * It holds the tank common mode near its running value, so that en does not throw the
 * MIM-coupled NMOS gates down and stall the start-up for the length of their bias RC.
-xkp dkp nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xkp dkp nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=9.28 pd=33.16 ps=66.32
 xksp tail_p enb dkp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xks dks nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xks dks nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=9.28 pd=33.16 ps=66.32
 xkss tail_s enb dks vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* gate-line charge cancellation, 6.7 fF a unit from the inverted drive
+* gate-line charge cancellation, 13 fF a unit from the inverted drive
 * It cancels most of the Cgd charge that the switched drains push into the gate line at en.
-xkcb nbias enb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xkc0 nbias n0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xkc1 nbias n1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xkc2 nbias n2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xkcb nbias enb sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xkc0 nbias n0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xkc1 nbias n1 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xkc2 nbias n2 sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 
 * binary-weighted tails, each group of 0.5 mA units drawn as one device
 * One device per group carries the same mismatch as its units summed, in a quarter of the instances.
 * Switches are 15 um per 0.5 mA: by hand about 35 ohm a unit, under 20 mV of drop.
 
 * primary cell
-xbp dbp nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xbp dbp nbias vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=52.2 pd=329.2 ps=370.4
 xsbp tail_p gb dbp vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-x0p d0p nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+x0p d0p nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=29 pd=164.64 ps=205.8
 xs0p tail_p g0 d0p vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-x1p d1p nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+x1p d1p nbias vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=52.2 pd=329.2 ps=370.4
 xs1p tail_p g1 d1p vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-x2p d2p nbias vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+x2p d2p nbias vss vss sky130_fd_pr__nfet_01v8 w=640 l=1 nf=64 ad=92.8 as=98.6 pd=658.6 ps=699.8
 xs2p tail_p g2 d2p vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9
 
 * secondary cell
-xbs dbs nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xbs dbs nbias vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=52.2 pd=329.2 ps=370.4
 xsbs tail_s gb dbs vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-x0s d0s nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+x0s d0s nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=29 pd=164.64 ps=205.8
 xs0s tail_s g0 d0s vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-x1s d1s nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+x1s d1s nbias vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=52.2 pd=329.2 ps=370.4
 xs1s tail_s g1 d1s vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-x2s d2s nbias vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+x2s d2s nbias vss vss sky130_fd_pr__nfet_01v8 w=640 l=1 nf=64 ad=92.8 as=98.6 pd=658.6 ps=699.8
 xs2s tail_s g2 d2s vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9
 .ends tail_mirror

@@ -98,3 +98,76 @@ time step give each period a few hundred ppm of jitter; it is now read from a 32
 mean. The gm_ac bench first held its cell with a 1 H inductor across the same nodes as its two
 test sources, a loop that left the operating point singular, so ngspice fell back to a transient
 one; the inductor on the cell under test is gone.
+
+Bias that followed the supply
+-----------------------------
+The PMOS turn-around of the tail mirror and the PMOS copies in well_bias were at L = 0.25 um,
+and only their output side saw vdd move. With the tails held at 0.35 V the cell current was
+2.77, 2.98 and 3.17 mA at 1.62, 1.80 and 1.98 V (bias bench, tt), and vgn and vbn each moved by
+about 0.1 V. The reference and its turn-around copy now have NMOS cascodes with the reference's
+gate taken above its own cascode, the PMOS turn-around is at L = 4 um, and the sinks in
+well_bias are cascoded. The cell current now moves by 0.5 % over the supply range.
+
+PMOS cascodes with no room at 1.62 V
+------------------------------------
+The first repair cascoded the PMOS copies too. A pfet_01v8 at these currents needs a Vsg of
+1.1 to 1.2 V with its body effect, so at 1.62 V the cascode gate had to sit near 0.1 V. The
+bias diode that made it went into triode and the cascode gate followed vdd by 0.2 V, which moved
+the copies more than no cascode at all. The PMOS side now uses long channels instead of
+cascodes.
+
+Cascode gate from a resistor
+----------------------------
+vcn was first a weak diode fed from vdd through a resistor. Its current, and so vcn, followed
+vdd (1.12 to 1.25 V), and the cascoded sinks in well_bias, which have no matched diode, moved
+their current by 5 %. The weak diode now takes its current from a long-channel copy of the
+turn-around line, with a 100 kohm resistor only to start it.
+
+Reference with 1 Mohm
+---------------------
+The benches' 50 uA reference had 1 Mohm to vdd, so it alone moved the cell current by 0.7 %
+over the supply range, most of the 1 % budget. A reference for a sensor is a cascoded source,
+so the benches now give it 10 Mohm.
+
+Bias settling after en
+----------------------
+When the tails come on, the tank common mode steps down by about 0.12 V, and the four 1 pF
+gate-coupling caps push about 0.5 pC into vgn. vgn came from a 90 uA replica over 4 kohm and
+recovered with a time constant of about 35 ns, the NMOS wells at vbn (100 uA into 4.5 kohm plus
+the p-well junctions) took as long, and the frequency was still moving by 40 to 120 ppm in the
+measurement windows. vgn now comes from a 360 uA replica over 390 ohm fed from a PMOS copy
+with a 180 uA master, the NMOS pairs' p-wells sit on their own tails, and the n-well bias runs
+at 400 uA into 950 ohm. At tt every bias node is within 1 mV of its end value about 60 ns after
+en and the tank bench's drift is 5 ppm.
+
+Low gate set forward-biased
+---------------------------
+With both gate sets' wells at the tank common mode while they conduct, the low set sees the
+low mode's swing across its junctions, and at 480 ohm of damping they were forward-biased by
+557 mV at tt. The damping resistors were lowered to about 200 ohm, which halves the low mode's
+swing.
+
+Damping and pushing
+-------------------
+Lowering the damping resistance to shrink the low mode's swing made the low mode push more
+with the supply, not less: 834, 687 and 492 ppm from 1.62 to 1.98 V at about 130, 170 and 240
+ohm, while the high mode moved by less than 50 ppm. At 340 ohm the low mode was limited by the
+supply again and pushed by 1000 ppm. The attempts on the push row are recorded with their
+figures in "Attempts on push_residual".
+
+TSPC stages drifting with a stopped clock
+-----------------------------------------
+The TSPC cell had no keepers, so with the clock stopped its dynamic nodes were held only by
+their own capacitance. In a 20 us dead window at ff_cold the first stage's q rose to 0.8 V, the
+second stage's clock sagged to mid-rail, and the chain gave 173 false fout edges from about
+17.5 us. Each stage now has a weak inverter from out back to q, a weak inverter from q to n2
+whose pull-down goes through the evaluate foot, and a clocked half keeper on n1. The divider
+bench holds its dead input for 20 us, and every corner counts zero edges.
+
+n1 keeper fighting the sampling pull-up
+---------------------------------------
+The first n1 keeper was a plain half keeper that was on whenever n1 was low, so it fought the
+PMOS stack each time n1 had to rise while clk was low. At ss_cold the stage then divided by 3
+from 2.2 GHz, against above 3.4 GHz without keepers. Its pull-down now goes through an NMOS
+gated by clk, so it holds n1 only while clk is high, and the cell divides exactly up to
+2.6 GHz at every corner.

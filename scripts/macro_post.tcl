@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Macro bench figures: frequencies, amplitudes, counts, divide ratios and settling per window
+# Macro bench figures: frequencies, amplitudes, counts and their ratio, divide ratios and settling
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
@@ -140,6 +140,20 @@ foreach mode {low high} {
 }
 if {[info exists frequency(low)] && [info exists frequency(high)]} {
     wave::figure ratio [expr {$frequency(low) / $frequency(high)}] %.8f
+}
+
+# ratio from the counts of the last live window of each mode
+if {[info exists live(low)] && [info exists live(high)]} {
+    set counted [lmap mode {low high} {
+        list [dict get $live($mode) start] [dict get $live($mode) end] [dict get $live($mode) count]
+    }]
+    if {[catch {wave::count_ratio {*}$counted} rebuilt]} {
+        lappend problems $rebuilt
+    } else {
+        wave::figure ratio_counts $rebuilt %.6f
+    }
+} else {
+    lappend problems "ratio_counts needs a live window of each mode"
 }
 
 # settling after the last mode edge before the last gate

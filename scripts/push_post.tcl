@@ -3,17 +3,19 @@
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
-if {[llength $argv] != 0} {
-    puts stderr "usage: push_post.tcl"
+if {[llength $argv] != 1 || ![string is double -strict [lindex $argv 0]]} {
+    puts stderr "usage: push_post.tcl EN_TIME_S"
     exit 2
 }
+set en_time [lindex $argv 0]
 if {[catch {wave::run_dir} folder]} {
     puts stderr "push_post: $folder"
     exit 1
 }
 
 # Each file holds one mode at one supply and is measured like the tank bench, over at least
-# 100 periods once the peak envelope stays within 2 % of its final value.
+# 100 periods from the window delay after en, once the peak envelope stays within 2 % of its
+# final value.
 set supplies {1.62 1.80 1.98}
 set problems {}
 foreach vdd $supplies {
@@ -21,7 +23,8 @@ foreach vdd $supplies {
     foreach mode {low high} {
         if {[catch {
             set data [wave::read_data [file join $folder push_${mode}_$vdd.dat]]
-            set result [wave::settled [wave::column $data time] [wave::column $data vd]]
+            set result [wave::settled [wave::column $data time] [wave::column $data vd] \
+                -from [expr {$en_time + $wave::window_delay}]]
         } message]} {
             lappend problems "$mode mode at $vdd V: $message"
             continue
@@ -35,6 +38,7 @@ foreach vdd $supplies {
         set frequency($mode,$vdd) $measured
         wave::figure f_${mode}_${tag}_ghz [expr {1e-9 * $measured}] %.9f
         wave::figure amp_${mode}_${tag}_mv [expr {1e3 * [dict get $result amplitude]}] %.2f
+        wave::figure drift_${mode}_${tag}_ppm [expr {1e6 * abs([dict get $result drift])}] %.2f
     }
 }
 

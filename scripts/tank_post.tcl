@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tank bench figures: start-up time, settled frequency and amplitude of each mode, ratio
+# Tank bench figures: start-up, frequency, amplitude, drift and pair margins of each mode, ratio
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
@@ -28,6 +28,26 @@ proc startup {times vd en_time mode} {
     error "no peak above 300 mV in the $mode mode"
 }
 
+# Tank common mode, least pair Vds over the tails and least pair Vsd under vdd, over a window
+proc pair_margins {data from to} {
+    set times [wave::column $data time]
+    foreach name {pp pn sp sn vdd tail_p tail_s} {
+        set $name [wave::column $data $name]
+    }
+    set common [lmap a $pp b $pn c $sp d $sn {expr {($a + $b + $c + $d) / 4.0}}]
+    set nmos [list \
+        [lmap drain $pp tail $tail_p {expr {$drain - $tail}}] \
+        [lmap drain $pn tail $tail_p {expr {$drain - $tail}}] \
+        [lmap drain $sp tail $tail_s {expr {$drain - $tail}}] \
+        [lmap drain $sn tail $tail_s {expr {$drain - $tail}}]]
+    set pmos [lmap drain [list $pp $pn $sp $sn] {
+        lmap value $drain supply $vdd {expr {$supply - $value}}
+    }]
+    dict create common [wave::window_mean $times $common $from $to] \
+        vds [wave::window_min $times $nmos $from $to] \
+        vsd [wave::window_min $times $pmos $from $to]
+}
+
 if {[llength $argv] != 1 || ![string is double -strict [lindex $argv 0]]} {
     puts stderr "usage: tank_post.tcl EN_TIME_S"
     exit 2
@@ -38,16 +58,17 @@ if {[catch {wave::run_dir} folder]} {
     exit 1
 }
 
-# Frequency and amplitude come from the periods after the peak envelope stays within 2 % of
-# its final value, at least 100 of them. A run that settles in the other mode still prints
-# both, so the ratio rows see it, but gives no t_*_ns and only a note on stderr.
+# Every figure but the start-up comes from one window: the periods after the window delay
+# once the peak envelope stays within 2 % of its final value, at least 100 of them. A run that
+# settles in the other mode still prints them, so the ratio rows see it, but gives no t_*_ns
+# and only a note on stderr.
 set problems {}
 foreach mode {low high} {
     if {[catch {
         set data [wave::read_data [file join $folder tank_$mode.dat]]
         set times [wave::column $data time]
         set vd [wave::column $data vd]
-        set result [wave::settled $times $vd -from $en_time]
+        set result [wave::settled $times $vd -from [expr {$en_time + $wave::window_delay}]]
     } message]} {
         lappend problems "$mode mode: $message"
         continue
@@ -55,6 +76,15 @@ foreach mode {low high} {
     set frequency($mode) [dict get $result frequency]
     wave::figure f_${mode}_ghz [expr {1e-9 * $frequency($mode)}] %.9f
     wave::figure amp_${mode}_mv [expr {1e3 * [dict get $result amplitude]}] %.2f
+    wave::figure drift_${mode}_ppm [expr {1e6 * abs([dict get $result drift])}] %.2f
+
+    if {[catch {pair_margins $data [dict get $result start] [dict get $result end]} margins]} {
+        lappend problems "$mode mode: $margins"
+    } else {
+        wave::figure cm_${mode}_mv [expr {1e3 * [dict get $margins common]}] %.2f
+        wave::figure vds_min_${mode}_mv [expr {1e3 * [dict get $margins vds]}] %.2f
+        wave::figure vsd_min_${mode}_mv [expr {1e3 * [dict get $margins vsd]}] %.2f
+    }
 
     if {[wave::mode $frequency($mode)] ne $mode} {
         puts stderr [format "tank_post: the %s-mode run settled at %.4f GHz, in the other mode, so t_%s_ns is not given" \

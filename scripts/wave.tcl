@@ -6,6 +6,10 @@ package require math::linearalgebra
 namespace eval wave {
     # low mode below this frequency, high mode at or above
     variable mode_split 1.75e9
+
+    # Measurement windows open 40 ns after en, twice the bias settling budget, or later if the
+    # envelope has not settled by then.
+    variable window_delay 40e-9
 }
 
 # Option dict from defaults and caller arguments
@@ -304,7 +308,7 @@ proc wave::amplitude {times values args} {
     expr {$sum / $cycles}
 }
 
-# Frequency and amplitude once the period peaks stay within -tolerance of their final value
+# Frequency, amplitude and drift once the period peaks settle within -tolerance
 proc wave::settled {times values args} {
     set options [Options {-level 0.0 -from {} -to {} -cycles 100 -tolerance 0.02 -tail 10} $args]
     set cycles [dict get $options -cycles]
@@ -343,8 +347,95 @@ proc wave::settled {times values args} {
     foreach cycle [lrange $settled end-[expr {$cycles - 1}] end] {
         set sum [expr {$sum + [lindex $cycle 2]}]
     }
+    set edges [concat [lmap cycle $settled {lindex $cycle 0}] [list [lindex $settled end 1]]]
     dict create frequency $frequency amplitude [expr {$sum / $cycles}] \
-        start $start cycles [llength $settled]
+        start $start end [lindex $settled end 1] cycles [llength $settled] drift [drift $edges]
+}
+
+# Mean frequency change from the first to the last quarter of the periods between edges,
+# relative and signed
+proc wave::drift {edges} {
+    set periods [expr {[llength $edges] - 1}]
+    if {$periods < 4} {
+        error "drift: [expr {max($periods, 0)}] periods, at least 4 needed"
+    }
+    set previous -Inf
+    foreach edge $edges {
+        if {![string is double -strict $edge] || $edge <= $previous} {
+            error "drift: edge \"$edge\" does not follow [format %.6g $previous]"
+        }
+        set previous $edge
+    }
+    set quarter [expr {$periods / 4}]
+    set first [expr {$quarter / ([lindex $edges $quarter] - [lindex $edges 0])}]
+    set last [expr {$quarter / ([lindex $edges end] - [lindex $edges end-$quarter])}]
+    expr {$last / $first - 1.0}
+}
+
+# Sample indices that bound a window inside the record
+proc wave::Window {times from to} {
+    if {![string is double -strict $from] || ![string is double -strict $to]} {
+        error "window \"$from\" to \"$to\" is not a pair of times"
+    }
+    if {$to <= $from} {
+        error [format "window from %.3f ns ends at %.3f ns, before it starts" \
+            [expr {1e9 * $from}] [expr {1e9 * $to}]]
+    }
+    if {[llength $times] < 2 || $from < [lindex $times 0] || $to > [lindex $times end]} {
+        error [format "record does not hold the window from %.3f to %.3f ns" \
+            [expr {1e9 * $from}] [expr {1e9 * $to}]]
+    }
+    list [index_at $times $from] [index_at $times $to]
+}
+
+# Value at time t by linear interpolation, with i the first sample at or after t
+proc wave::Interpolate {times values i t} {
+    set t1 [lindex $times $i]
+    set y1 [lindex $values $i]
+    if {$t1 == $t || $i == 0} {
+        return $y1
+    }
+    set t0 [lindex $times $i-1]
+    set y0 [lindex $values $i-1]
+    expr {$y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}
+}
+
+# Time average over a window, trapezoidal
+proc wave::window_mean {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "window mean: [llength $times] times for [llength $values] values"
+    }
+    lassign [Window $times $from $to] first last
+    set previous_time $from
+    set previous [Interpolate $times $values $first $from]
+    set sum 0.0
+    for {set i $first} {$i < $last} {incr i} {
+        set t [lindex $times $i]
+        set value [lindex $values $i]
+        set sum [expr {$sum + 0.5 * ($value + $previous) * ($t - $previous_time)}]
+        set previous_time $t
+        set previous $value
+    }
+    set value [Interpolate $times $values $last $to]
+    set sum [expr {$sum + 0.5 * ($value + $previous) * ($to - $previous_time)}]
+    expr {$sum / ($to - $from)}
+}
+
+# Least value of several signals over a window
+proc wave::window_min {times signals from to} {
+    if {[llength $signals] == 0} {
+        error "window minimum: no signal"
+    }
+    lassign [Window $times $from $to] first last
+    set least Inf
+    foreach values $signals {
+        if {[llength $values] != [llength $times]} {
+            error "window minimum: [llength $times] times for [llength $values] values"
+        }
+        set least [tcl::mathfunc::min $least {*}[lrange $values $first $last-1] \
+            [Interpolate $times $values $first $from] [Interpolate $times $values $last $to]]
+    }
+    return $least
 }
 
 # Time of the first peak of |y| above a threshold after t0
@@ -471,6 +562,35 @@ proc wave::count_error {edges windows} {
         set worst [expr {max($worst, abs($reported - [expected_count $edges $start $end]))}]
     }
     return $worst
+}
+
+# Ratio of the low count to the high count, windows {start end count} with one gate length
+proc wave::count_ratio {low high} {
+    foreach name {low high} window [list $low $high] {
+        if {[llength $window] != 3} {
+            error "count ratio: $name window \"$window\" is not {start end count}"
+        }
+        lassign $window start end count
+        if {![string is double -strict $start] || ![string is double -strict $end]
+                || $end <= $start} {
+            error "count ratio: $name window \"$window\" has no gate"
+        }
+        if {![string is entier -strict $count] || $count < 0} {
+            error "count ratio: $name count \"$count\" is not a whole number"
+        }
+        if {$count == 0} {
+            error "count ratio: $name count is zero"
+        }
+        set gate($name) [expr {$end - $start}]
+        set counts($name) $count
+    }
+
+    # One clk cycle in 24 is 4 %, so 0.1 % leaves only the edge times' rounding.
+    if {abs($gate(low) / $gate(high) - 1.0) > 1e-3} {
+        error [format "count ratio: gates of %.3f ns low and %.3f ns high differ" \
+            [expr {1e9 * $gate(low)}] [expr {1e9 * $gate(high)}]]
+    }
+    expr {double($counts(low)) / $counts(high)}
 }
 
 # Time from an event until the period frequency stays within -ppm of its final value

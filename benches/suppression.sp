@@ -1,0 +1,35 @@
+* furtwin suppression: tank rig at codes 0, 4 and 7 with the unselected mode seeded at 10 mV
+.include benches/tank_rig.inc
+
+* unselected-mode seed at en, 2.5 mA for 30 ps into each coil in that mode's pattern
+* 75 fC would be 21 mV on the 3.6 pF of a coil, but the selected set shorts this pattern while
+* the pulse lasts. The envelope taken back to en (seed_unsel_*) is 12 to 24 mV over the corners
+* and codes, at least the 10 mV that the plan asks for.
+.param seedsign={modesel > 0.5 ? -1 : 1}
+iseedp pn pp pwl(0 0 5.003n 0 5.013n 2.5m 5.033n 2.5m 5.043n 0)
+iseeds sp sn pwl(0 0 5.003n 0 5.013n {2.5m*seedsign} 5.033n {2.5m*seedsign} 5.043n 0)
+
+.control
+set num_threads=1
+option numdgt=12
+set wr_singlescale
+set wr_vecnames
+
+* The winner is clear well within 75 ns of en at every corner and code.
+set modes = ( low high )
+set selects = ( 0 1 )
+foreach code 0 4 7
+  foreach k 1 2
+    set mode = $modes[$k]
+    alterparam code = $code
+    alterparam modesel = $selects[$k]
+    reset
+    save v(pp) v(pn) v(sp) v(sn)
+    tran 4p 80n 0 4p
+    wrdata supp_{$mode}_c{$code}.dat pp pn sp sn
+  end
+end
+
+rusage totiter traniter trantime
+.endc
+.end

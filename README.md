@@ -84,32 +84,47 @@ doc/failures.rst.
 
 The NMOS pair of each gm cell takes its gates through 1 pF MIM caps from the opposite drain and
 its DC bias from a replica in well_bias (vgn), because the complementary stack of Vsg_p, Vgs_n and
-a tail does not fit in 1.62 V at ss_cold. The NMOS sit in an isolated p-well at vbn (about
-0.45 V) and the PMOS in an n-well at vbp (vdd - 0.42 V). The tank MIM is an anti-parallel pair.
+a tail does not fit in 1.62 V at ss_cold. Each cell's NMOS pair sits in its own isolated p-well,
+tied to the cell's tail, and the PMOS pairs sit in an n-well at vbp, about 0.4 V below vdd. The
+tank MIM is an anti-parallel pair.
 
-Two 480 ohm poly resistors sit where the high-mode gates sit (pp-sn, pn-sp). They carry no
-current in the high mode and halve the low mode's tank resistance, so that the low mode's swing
-is set by the tail current (1086 mV differential peak, tank bench at tt) rather than clipped by the
-rails. In the first-cut tank, a plain ngspice run at tt, device capacitance at the clipped swing
-moved the low mode by 4 % and the ratio by 3 %.
+Every bias current is independent of vdd, because the cell current sets both mode amplitudes and
+the two modes turn amplitude into frequency differently. The 50 uA reference and its turn-around
+copy have NMOS cascodes, with the reference's gate taken above its own cascode so that the copy
+sits at the reference's Vds. The PMOS side cannot be cascoded at 1.62 V (a pfet_01v8 needs 1.1
+to 1.2 V of Vsg here), so the PMOS turn-around runs at L = 4 um. The cell current then moves by
+at most 0.7 % over 1.62 to 1.98 V (bias bench, every corner).
 
-The high-mode gate set has its wells switched to the tank common mode while mode is 1, and to
-vss and vdd otherwise, so that the low mode's swing never forward-biases them. The low-mode set
-keeps its bodies on the rails, because it only needs to damp the high mode, whose loss is
-already four times the low mode's.
+The bias must also settle before any frequency is read. At en the tank common mode steps down
+and the gates' coupling caps push about 0.5 pC into vgn, so vgn comes from a 360 uA replica over
+390 ohm, and the n-well bias runs at 400 uA into 950 ohm. At tt every bias node is within 1 mV
+of its end value 46 ns after en, and the tank bench's frequency drifts by about 2 ppm over its
+window.
+
+Two poly resistors of about 200 ohm sit where the high-mode gates sit (pp-sn, pn-sp). They carry
+no current in the high mode and cut the low mode's tank resistance to a third, so that its swing
+(about 640 mV differential peak at tt) is set by the tail current and stays clear of the rails.
+
+Both gate sets have their wells switched to the sensed tank common mode while they conduct, and
+to vss and vdd while they are off, so that each mode sees one set on and one off, alike in size
+and bias. The low mode's smaller swing keeps the conducting set's junctions under 400 mV of
+forward bias.
 
 The tail mirror switches binary-weighted groups at their drains, so its gate line does not move
-at en. A 250 uA master diode and small cancellation caps bring back the charge that the
-switching drains still couple into it within a few ns. While en is low, 0.1 mA a cell holds the
-tank common mode near its running value, so that en does not throw the MIM-coupled gates down.
+at en. A 262 uA master diode and small cancellation caps bring back the charge that the
+switching drains still couple into it. While en is low, 0.1 mA a cell holds the tank common mode
+near its running value, so that en does not throw the MIM-coupled gates down.
 
 The first CML stage taps the primary through 206 fF caps into its own bias, with the two clock
 inputs 100 mV apart so that a dead tank holds the latches. An identical stage with the same load
-sits on the secondary.
+sits on the secondary. The TSPC stages hold every dynamic node with a weak keeper, so a stopped
+oscillator gives no fout edge however long it is stopped.
 
 Benches that change modes inject each coil's thermal noise (4kTR of its 2.8 ohm, seeded
 trrandom) so that the new mode has something to grow from in a schematic whose halves are exact
-mirror images. The tank bench has only the 1 mV kick on pp-pn.
+mirror images. The tank bench has only the 1 mV kick on pp-pn. The benches' 50 uA reference is a
+cascoded source with 10 Mohm of output resistance, and each tank lead carries 0.05 ohm at the
+level above the core, the budget that the drawn leads are held to.
 
 ## Logic
 
