@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/sequencer_cosim.vvp build/logic/mode_sequencer_tb.vvp
 IVFLAGS := -g2012 -Wall -Wno-timescale
 
-.PHONY: all typ tank spur check tests review crossed suppression clean core core-gds core-png
+.PHONY: all typ tank spur check tests review crossed suppression clean core core-gds core-netlist core-png
 
 all: $(LOGIC)
 
@@ -99,7 +99,7 @@ tests: $(LOGIC)
 	$(TCLSH) tests/bench/bead_linear.tcl
 	$(VVP) -n build/logic/mode_sequencer_tb.vvp
 
-check: tests
+check: tests core-netlist
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -120,6 +120,11 @@ core-gds:
 	@! grep -E '^Error' build/layout/core.log
 	@grep -E '^(lead_|core_box)' build/layout/core.log
 	@test -s build/layout/core.gds
+
+# the extraction with each device's fingers merged, which the furtwin benches simulate
+core-netlist: core-gds
+	$(SIGNOFF) extract signoff/core.toml core
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/core.spice build/extracted/core_merged.spice
 
 core: core-gds
 	$(SIGNOFF) run signoff/core.toml

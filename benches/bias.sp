@@ -39,6 +39,9 @@ foreach supply 1.62 1.80 1.98
   meas tran nwell avg v(vbp) from=80n to=100n > /dev/null
   meas tran line avg v(nbias) from=80n to=100n > /dev/null
   let icell = -itail*1e3
+  let i90 = 0.9*itail
+  meas tran t90 when i(vtp)=$&i90 fall=1 from=5n > /dev/null
+  let t90_ns = (t90 - 5e-9)*1e9
   let icells[k] = icell
   let k = k + 1
   let vgn_mv = gate*1e3
@@ -46,6 +49,7 @@ foreach supply 1.62 1.80 1.98
   let nbias_mv = line*1e3
   set tag = `echo $supply | tr -d .`
   echo "icell_ma_$tag = $&icell"
+  echo "t90_ns_$tag = $&t90_ns"
   echo "vgn_mv_$tag = $&vgn_mv"
   echo "vbp_below_vdd_mv_$tag = $&vbp_mv"
   echo "nbias_mv_$tag = $&nbias_mv"

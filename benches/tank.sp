@@ -21,8 +21,6 @@ reset
 save v(pp) v(pn) v(sp) v(sn) i(vsup) v(vdd) v(xcore.tail_p) v(xcore.tail_s)
 + v(xcore.vgn) v(xcore.vbp) v(xcore.nbias)
 + v(xcore.xgate.bnl) v(xcore.xgate.bnh) v(xcore.xgate.bpl) v(xcore.xgate.bph)
-+ @m.xcore.xtail.xsbp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail.xs0p.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcore.xtail.xs1p.msky130_fd_pr__nfet_01v8[id] @m.xcore.xtail.xs2p.msky130_fd_pr__nfet_01v8[id]
 tran 4p $stops[$k] 0 4p
 
 * tank and pair nodes
@@ -31,26 +29,16 @@ let tail_p = v(xcore.tail_p)
 let tail_s = v(xcore.tail_s)
 wrdata tank_{$mode}.dat vd pp pn sp sn vdd tail_p tail_s
 
-* primary tail current through the drain switches, 90 % time after en
-let itail = @m.xcore.xtail.xsbp.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail.xs0p.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail.xs1p.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xtail.xs2p.msky130_fd_pr__nfet_01v8[id]
-meas tran ion avg itail from=25n to=35n > /dev/null
-let i90 = 0.9*ion
-meas tran t90 when itail=$&i90 rise=1 from=5.003n > /dev/null
-let t90_ns = (t90 - 5.003e-9)*1e9
+* anti-symmetric part of the kick 0.3 ns after en, where the tails are up (bias bench)
 let vanti = abs((v(pp) - v(pn)) - (v(sp) - v(sn)))/2
-let twin = t90 + 0.2e-9
-meas tran kick max vanti from=$&t90 to=$&twin > /dev/null
+meas tran kick max vanti from=5.203n to=5.403n > /dev/null
 let kick_uv = kick*1e6
-echo "t90_{$mode}_ns = $&t90_ns"
 echo "kick_anti_{$mode}_uv = $&kick_uv"
 
-* operating point while running: tail voltage and cell current
+* tail voltage while running
 meas tran vtail avg v(xcore.tail_p) from=60n to=100n > /dev/null
-meas tran irun avg itail from=60n to=100n > /dev/null
 let vtail_mv = vtail*1e3
-let icell_ma = irun*1e3
 echo "vtail_{$mode}_mv = $&vtail_mv"
-echo "icell_{$mode}_ma = $&icell_ma"
 
 * bias settling: end of the last 2 ns window whose mean is 1 mV off the end value, for vgn,
 * vdd - vbp and the gate line; the means hide the tank's second harmonic on these nodes

@@ -22,9 +22,9 @@ xrb1 vgn gn1 vss sky130_fd_pr__res_high_po_0p35 l=4
 xrb2 vgn gn2 vss sky130_fd_pr__res_high_po_0p35 l=4
 
 * tank MIM, anti-parallel so that bottom-plate parasitics fall on both nodes
-* 2 x 1.53 pF, sized from the measured device and load capacitance
-xct1 p n sky130_fd_pr__cap_mim_m3_1 w=30 l=25.2
-xct2 n p sky130_fd_pr__cap_mim_m3_1 w=30 l=25.2
+* 2 x 1.35 pF, sized on the extracted core, whose wiring adds about 0.4 pF a coil
+xct1 p n sky130_fd_pr__cap_mim_m3_1 w=30 l=22
+xct2 n p sky130_fd_pr__cap_mim_m3_1 w=30 l=22
 
 * tail cap, a short for the second harmonic, so that less of it reaches the mirror's gate line
 xctl tail vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32

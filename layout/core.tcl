@@ -355,7 +355,7 @@ proc gm_cell {} {
     set couple_l 22
     set bias_l 4
     set tank_w 30
-    set tank_l 25.2
+    set tank_l 22
     # 32 x 32 um is over the generator's 30 um limit, so the tail cap is four quarter units
     set tail_w 16
     set tail_l 16
