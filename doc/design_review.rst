@@ -26,44 +26,45 @@ Findings on the plan
        plain ngspice), so the tail has nothing left.
      - blocker
      - The NMOS gates take the opposite drain through 1 pF MIM caps and their DC from a
-       replica (vgn), so Vgs_n no longer stacks. The planned wells stay (vbn 0.46 V,
-       vbp vdd - 0.41 V).
-     - tank bench at ss_cold and ss_hot prints the tail voltage and the primary cell's current
-       from the transient (vtail_*_mv, icell_*_ma).
-     - ss_cold: 402/265 mV, 2.72/2.63 mA (low/high mode); ss_hot: 427/291 mV, 2.87/2.76 mA.
-       The high mode is under the 2.7 mA budget at ss_cold, open.
+       replica (vgn), so Vgs_n no longer stacks. The PMOS n-well is forward-biased (vbp about
+       vdd - 0.4 V), and each NMOS pair's p-well sits on its tail.
+     - bias bench (cell current with the tails held at 0.35 V) and tank bench (tail voltage
+       while running, vtail_*_mv, extracted core).
+     - Cell current 3.01 to 3.05 mA at every corner and supply; tail 0.38 to 0.44 V in the
+       tank at tt and ss_cold. Covered.
    * - 2
      - The mode gates sit in the transmission-gate dead zone at ss_cold, so the low mode could
        win in the high window.
      - blocker
-     - High-set wells switched to the tank common mode while mode is 1 (see case 15), low set
-       on the rails; both sets 120/120 um.
-     - gates bench, Ron from 0.6 to 1.1 V of channel (make review); tank bench gives no t_*_ns
-       in the wrong mode.
-     - Worst Ron of the high set (with the damping resistor in parallel): 51 ohm tt, 84 ohm
-       ss_hot, 142 ohm ss_cold, 17 ohm ff_cold, over the 55 ohm budget at ss. Every tank and
-       macro run so far settled in the selected mode. The suppression run at codes 0, 4 and
-       7 is not built yet. Open.
+     - Both sets' wells switched to the tank common mode while the set conducts (see cases 15
+       and 27); both sets 120/120 um.
+     - gates bench, channel Ron from 0.6 to 1.1 V with the damping and the common-mode sense
+       taken out (make review); tank bench gives no t_*_ns in the wrong mode; make
+       suppression at codes 0, 4 and 7 with the unselected mode seeded.
+     - Ron 58 ohm tt, 197 ohm ss_cold, 97 ohm ss_hot, 17 ohm ff_cold, over the 55 ohm budget.
+       At codes 4 and 7 the selected mode wins at every corner from a 12 to 24 mV seed of the
+       other; at code 0 neither mode starts. Open.
    * - 3
      - A gm target of 2.5/Rp needs pairs of 1.2 to 1.5 pF a coil and pulls f_high to 2.14 GHz.
      - major
      - 300/100 um pairs at L = 0.15 um and a MIM pair sized from the measured rest.
      - gm_ac bench: differential G and the capacitance beside the MIM at 1.2 and 2.4 GHz;
        own rows cell_capacitance_low and _high (at most 0.6 pF); tank frequencies.
-     - G -13.2 mS tt, -12.2 mS ss_hot; 0.35 to 0.38 pF at every corner. The 1.6/Rp budget
-       (about 15 mS at ss_hot) is not reached, and the high mode peaks at 289 mV at ss_hot
-       (see row startup_high). f_low 1.152 to 1.291 GHz and f_high 2.255 to 2.526 GHz over the
-       corners, inside the divider's range.
+     - G -13.6 mS tt, -13.1 mS ss_hot; 0.35 to 0.38 pF at every corner. The 1.6/Rp budget
+       (about 15 mS at ss_hot) is not reached, but the high mode reaches 405 mV at ss_hot on
+       the extracted core. f_low 1.166 to 1.290 GHz and f_high 2.288 to 2.531 GHz over the
+       corners (tank bench, extracted core), inside the divider's range.
    * - 4
      - Tails switched at their gates take 35 to 50 ns, while the kick's high-mode half decays
        in 0.86 ns.
      - major
-     - Drain-switched groups, a 250 uA gate-line master, cancellation caps, and 0.1 mA a cell
+     - Drain-switched groups, a 262 uA gate-line master, cancellation caps, and 0.1 mA a cell
        kept alive while en is low.
-     - tank bench prints the time at which the primary tail current reaches 90 % (t90_*_ns)
-       and the anti-symmetric tank voltage in the 0.2 ns after it (kick_anti_*_uv).
-     - tt: 0.27 ns, 210/352 uV; ss_cold: 0.37 ns, 233/249 uV; ff_cold: 0.21 ns, 200/402 uV.
-       Covered.
+     - bias bench prints the time at which the held tail's current reaches 90 % (t90_ns_*);
+       the tank bench prints the anti-symmetric tank voltage 0.2 to 0.4 ns after en
+       (kick_anti_*_uv), since the extracted core has no device currents to probe.
+     - t90 0.32 to 0.43 ns at tt over the supply range; kick 185 to 330 uV on the extracted
+       core. Covered.
    * - 5
      - With a fixed K a bead raises M by 1.8 pH only, and drop_ppm reads near 0.
      - major
@@ -122,9 +123,10 @@ Findings on the plan
    * - 12
      - A configuration of kind models never judges DRC or LVS.
      - major
-     - signoff/core.toml of kind analog with the drawn core.
-     - The layout fault, caught by core.toml's lvs, planned with the layout.
-     - Not built. Open.
+     - signoff/core.toml of kind analog with the drawn core and one own row (core_supply).
+     - The layout fault (the NMOS p-tap via of a gm cell left out), caught by core.toml's lvs.
+     - DRC clean in both decks, LVS match, fault caught (signoff run signoff/core.toml).
+       Covered.
    * - 13
      - A mirror-symmetric schematic never seeds a new mode after a mode change.
      - major
@@ -157,18 +159,20 @@ Cases from the second review
    * - 15
      - Mode-gate wells held near the channel are forward-biased by the low mode's 0.7 V swing.
      - major
-     - High-set wells switched to the tank common mode (sensed through 10 kohm from each node)
-       only while mode is 1, to vss and vdd otherwise; the low set stays on the rails.
+     - Each set's wells switched to the tank common mode (sensed through 10 kohm from each
+       node) only while that set conducts, to vss and vdd otherwise; the low mode's swing is
+       halved by its damping so that the conducting low set stays under the limit.
      - own rows gate_well_forward_low and _high (at most 400 mV), tank bench, every corner.
-     - Low mode -114 to -30 mV (reverse), high mode 141 to 290 mV over the corners. Fixed.
+     - Low mode 361 to 396 mV, high mode 229 to 381 mV over the corners (extracted core).
+       Fixed, with little margin in the low mode.
    * - 16
      - With layout keys on the leaf cells, the core's tank routing is in neither netlist, and
        1 ohm a lead costs the high mode a quarter of its swing at ss.
      - major
-     - The layout key goes on core itself, and the tank and spur benches use its extracted
-       netlist with the lead resistance.
-     - Planned with the layout; the rule is in the README's layout section.
-     - Not built. Open.
+     - The layout key goes on core itself, and the tank, bead, push, spur and macro benches
+       use its extracted netlist with 0.05 ohm a lead at the level above.
+     - signoff/furtwin.toml lists core with its layout; the layout script prints the leads.
+     - Drawn leads 0.0033 ohm each. Covered.
    * - 17
      - Pushing was undefined, and taken as the span it lets twice the allowed residual pass.
      - major
@@ -279,6 +283,63 @@ ff_cold unless named otherwise.
        window.
      - residual_share 5.9, 6.0 and 3.9. The attempts are recorded in "Attempts on
        push_residual". Open.
+
+Mode selection
+--------------
+``make suppression`` runs the tank at codes 0, 4 and 7 in each mode with the unselected mode
+seeded (12 to 24 mV at en, on top of the 1 mV kick), and reports which mode wins and each
+mode's growth rate from 1 to 3 ns after en. The loss bench holds the passive tank (transformer,
+leads and mode gates) at common modes of 0.8 to 1.3 V and prints the worst ratio of the
+unselected mode's loss conductance to the selected mode's. Figures are from the schematic core
+as it stood before the tank MIMs were resized on the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (growth in 1/ns)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - winner, code 0, low and high selected
+     - none, none
+     - none, none
+     - none, none
+     - none, none
+   * - winner, codes 4 and 7
+     - selected
+     - selected
+     - selected
+     - selected
+   * - growth selected / unselected, low mode, code 4
+     - 0.75 / -2.00
+     - 0.88 / -1.55
+     - 0.61 / -1.03
+     - 1.04 / -3.01
+   * - growth selected / unselected, high mode, code 4
+     - 0.54 / -1.80
+     - 0.52 / -1.21
+     - 0.23 / -0.65
+     - 1.05 / -2.88
+   * - growth selected / unselected, high mode, code 7
+     - 0.83 / -1.75
+     - 0.82 / -1.51
+     - 0.46 / -0.48
+     - 1.49 / -2.18
+   * - loss ratio, low mode selected
+     - 3.55
+     - 1.94
+     - 2.94
+     - 4.40
+   * - loss ratio, high mode selected
+     - 2.50
+     - 1.21
+     - 1.72
+     - 3.61
+
+At code 0 (1 mA a cell) neither mode starts at any corner: the damping that keeps the low mode
+off the rails at mid code leaves too little gain at the lowest code. The loss ratio misses 2 at
+the slow corners because the gate sets' Ron is 97 to 197 ohm there. Both stay open.
 
 Run times at tt
 ---------------

@@ -171,3 +171,53 @@ PMOS stack each time n1 had to rise while clk was low. At ss_cold the stage then
 from 2.2 GHz, against above 3.4 GHz without keepers. Its pull-down now goes through an NMOS
 gated by clk, so it holds n1 only while clk is high, and the cell divides exactly up to
 2.6 GHz at every corner.
+
+Code 0 does not start
+---------------------
+At code 0 (1 mA a cell) neither mode starts at any corner: the selected mode decays at 0.07 to
+0.57 per ns and the tank is dead 75 ns after en (make suppression). The damping that halves the
+low mode's tank resistance also takes away its margin at the lowest code, and the high mode's
+loss needs more than 1 mA a cell. It is open, with the mode-selection items of the review.
+
+Mode gates over their Ron budget
+--------------------------------
+Once the gates bench drove each set in the pattern of the mode it damps and took out the damping
+resistor and the common-mode sense, each set's channel read 58 ohm at tt, 97 ohm at ss_hot and
+197 ohm at ss_cold. The old bench counted the damping resistor and the divider current as channel
+current and read low. The passive loss ratio then misses 2 at the slow corners (1.21 with the
+high mode selected at ss_cold). It is open.
+
+A bias resistor the kit cannot draw
+-----------------------------------
+The replica resistor in well_bias was first res_high_po_1p41 at l = 0.5 um, the generator's own
+minimum. The generator draws the body 0.16 um shorter than l, and Magic's full rules flagged the
+result (P+poly.1a), while LVS holds W and L to 1 %, so no mix of drawable parts could stand in
+for it. It is now res_high_po_2p85 at l = 2.2 um, the same 390 ohm in the simulation.
+
+Long PMOS fingers and latch-up rules
+------------------------------------
+The turn-around PMOS (1600/4 um in 40 fingers) and the well-bias PMOS left p-diffusion more than
+15 um from any n-tap, which fails LU.3. They are drawn with 20 um fingers, and LVS, which
+compares total W and L, still matches.
+
+Drops of different nets on one track
+------------------------------------
+Each terminal in the layout drops straight to its track, so two rows that face one channel
+shorted wherever drops of different nets shared an x. LVS caught this three times: a p trunk
+touching the n bus in a gm cell, a resistor under another net's resistor in the well bias, and
+primary and secondary tail units sharing a column. The drops are now offset, and the tracks
+ordered so that the two rows' targets never overlap.
+
+Extracted fingers ten times slower
+----------------------------------
+Magic writes every finger as a device of its own, about 1,100 in the core, and a tank run on the
+extracted core took ten times as long as on the schematic. The benches now simulate the
+extraction with each device's fingers merged into one instance with nf set, which keeps every
+wire capacitance and runs at the schematic's speed.
+
+Tank frequencies low on the extracted core
+------------------------------------------
+The extraction adds about 0.56 pF to each tank node, 180 fF of it across each coil, where the
+schematic had none. Both modes came out 5 % low (f_high 2.168 GHz at ss_cold, under the
+divider's 2.2 GHz), while the ratio moved by 0.02 %. The tank MIMs went from 1.53 to 1.35 pF
+each, which puts both modes back inside the divider's range at every corner.

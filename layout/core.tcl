@@ -990,6 +990,21 @@ proc channel {y0 nets} {
 # centroid tail array, and the drain switches. Nets that span rows run on metal 3 spines at
 # both sides; tail_p, tail_s, nbias and vcn leave at the north edge, the inputs, iref,
 # div_bias and the supplies at the south edge.
+# Places the devices of one row of the tail array, centred on their column
+proc place_row {slots row pitch y} {
+    set placed {}
+    foreach slot $slots {
+        lassign $slot r c entry role
+        if {$r != $row} {
+            continue
+        }
+        lassign $entry name kind w l nf
+        set width [mos_width $l $nf]
+        lappend placed [list [mos $kind $name $w $l $nf [expr {$c * $pitch - $width / 2.0}] $y] $role]
+    }
+    return $placed
+}
+
 proc tail_mirror {} {
     # tail units: every group is drawn as units of 80/1 um with 4 fingers of 20 um
     set unit {80 1 4}
@@ -1234,29 +1249,11 @@ proc tail_mirror {} {
             lappend slots [list $row $c $entry $role]
         }
     }
-    set row1 {}
-    foreach slot $slots {
-        lassign $slot row c entry role
-        if {$row != 1} {
-            continue
-        }
-        lassign $entry name kind w l nf
-        set width [mos_width $l $nf]
-        lappend row1 [list [mos $kind $name $w $l $nf [expr {$c * $pitch - $width / 2.0}] $y_r1] $role]
-    }
+    set row1 [place_row $slots 1 $pitch $y_r1]
     set r1_top [top_of [lmap entry $row1 {lindex $entry 0}]]
     set y_array [channel $r1_top {dbp d0p d1p d2p dbs d0s d1s d2s rs iref}]
     set y_r0 [expr {[dict get $y_array iref] + 1.5}]
-    set row0 {}
-    foreach slot $slots {
-        lassign $slot row c entry role
-        if {$row != 0} {
-            continue
-        }
-        lassign $entry name kind w l nf
-        set width [mos_width $l $nf]
-        lappend row0 [list [mos $kind $name $w $l $nf [expr {$c * $pitch - $width / 2.0}] $y_r0] $role]
-    }
+    set row0 [place_row $slots 0 $pitch $y_r0]
     set r0_top [top_of [lmap entry $row0 {lindex $entry 0}]]
 
     foreach entry $row1 {

@@ -42,6 +42,21 @@ The bias was made to settle (vgn from a 360 uA replica, the NMOS p-wells on thei
 n-well bias at 400 uA), the tail node was lowered by about 0.1 V to give the NMOS pair more
 room at the bottom of the swing, and the damping went to 196 ohm.
 
-- Push bench, tt, every window settled (drift 3 to 7 ppm): f_low -142 and +256 ppm and f_high
+- Push bench, tt, schematic core, every window settled (drift 3 to 7 ppm): f_low -142 and +256 ppm and f_high
   +220 and +139 ppm at 1.62 and 1.98 V against 1.80 V. pushing_ppm 256, residual_ppm 362,
   residual_share 5.66.
+- Push bench on the extracted core, with the tank MIMs resized on the extraction: pushing_ppm
+  211, 793 and 473, residual_ppm 288, 1339 and 457, residual_share 5.46, 6.75 and 3.87 at tt,
+  ss_cold and ss_hot. At ss_cold and ss_hot the 1.62 V low-mode window still drifts by 41 and
+  33 ppm.
+
+What is left
+------------
+At 1.62 V the low mode still sits lower than the rebuilt value: at ss_cold its NMOS pair keeps
+only about 110 mV of Vds at the bottom of the swing, so the low mode is partly limited by the
+supply there, and the bias is still settling in its window. At tt the high mode has a shallow
+minimum near 1.80 V (+234 and +133 ppm at 1.62 and 1.98 V), whose cause was not found. The
+next steps are more headroom for the NMOS pair at 1.62 V (a lower tail node with wider tail
+units, or a wider PMOS pair for a higher common mode), and a run with the bias held ideal on
+the present circuit to split the supply's effect on the high mode from the bias's. The row
+stays pending; no out-of-reach record is asked for, since these steps have not been tried.

@@ -51,34 +51,38 @@ divider chain, its dummy and the output buffer are on vdiv. The transformer is a
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), with the kit's models at the four
-corners of the locked limits (tt; ss at 1.62 V and 0 C or 70 C; ff at 1.98 V and 0 C). Each comes
-from `signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0`, with the bench named in
+The core is drawn, and every figure below that includes it comes from its extracted netlist
+(capacitance only, fingers merged), unless it says schematic. The figures are from
+`signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0` at the four corners of the
+locked limits (tt; ss at 1.62 V and 0 C or 70 C; ff at 1.98 V and 0 C), with the bench named in
 the table; `make typ` is the macro run at tt.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench | Limit |
 |---|---|---|---|---|---|---|
-| Ratio, whole macro | 0.5134 | 0.5144 | 0.5128 | 0.5127 | macro | 0.49 to 0.52 at tt |
-| f_low, f_high (GHz), whole macro | 1.2170, 2.3707 | 1.1581, 2.2516 | 1.1510, 2.2447 | 1.2894, 2.5150 | macro | |
-| Amplitude low, high (mV, differential peak) | 1085, 438 | 999, 333 | 1006, 293 | 1139, 594 | macro | |
-| Count error (counts) | 0.75 | 0.77 | 0.67 | 0.34 | macro | at most 1 |
-| Divide ratio low, high | 32.000, 31.9999 | 32.000, 31.999 | 32.000, 31.998 | 32.000, 32.000 | macro | 31.97 to 32.03 |
-| Power low, high (mW) | 17.98, 17.82 | 14.26, 14.04 | 15.08, 14.79 | 21.91, 21.85 | macro | 30 at tt |
-| Settling after a mode change (ns) | 25 | 80 | 58 | not settled | macro | 200, stretch |
-| Ratio, core and first divider stages | 0.5118 | 0.5127 | 0.5111 | 0.5112 | tank | 0.49 to 0.52, within 0.5 % of tt |
-| Start-up low, high (ns) | 6.9, 17.4 | 8.1, 28.5 | 9.8, peaks at 289 mV | 4.5, 7.3 | tank | 100 |
-| Bead, ratio drop (ppm) | 623.5 | | | | bead | 565 to 685 |
-| Push residual share | 8.6 | 11.3 | not measured | | push | at most 1 |
-| Ripple spur low, high (dBc) | -74.0, -87.2 | -72.1, -80.3 | -69.0, -70.2 | -79.7, -77.4 | spur | -40 |
-| High-mode phase noise at 1 MHz (dBc/Hz, Leeson estimate) | -103.8 | -102.7 | -100.6 | -105.9 | noise | -115, stretch |
+| Ratio, core and first divider stages | 0.50948 | 0.50958 | 0.50934 | 0.50948 | tank | 0.49 to 0.52, within 0.5 % of tt |
+| f_low, f_high (GHz) | 1.2242, 2.4028 | 1.1691, 2.2943 | 1.1655, 2.2882 | 1.2895, 2.5310 | tank | divider input range |
+| Amplitude low, high (mV, differential peak) | 647, 500 | 682, 449 | 704, 405 | 572, 587 | tank | |
+| Start-up low, high (ns) | 9.7, 12.9 | 8.9, 13.5 | 11.0, 20.3 | 7.7, 7.5 | tank | 100 |
+| Frequency drift over the window, low, high (ppm) | 0.9, 1.1 | 41, 11 | 33, 2.4 | 0.3, 0.6 | tank | 5, own rows |
+| Least NMOS Vds in the low mode (mV) | 354 | 108 | 163 | 593 | tank | 150, own row |
+| Push residual share | 5.46 | 6.75 | 3.87 | | push | at most 1 |
+| Ripple spur low, high (dBc) | -83.8, -76.7 | -80.5, -74.8 | -78.7, -73.1 | -83.4, -76.3 | spur | -40 |
+| Cell current change over 1.62 to 1.98 V (%), schematic | 0.53 | 0.67 | 0.57 | 0.46 | bias | 1, own row |
+| High-mode phase noise at 1 MHz (dBc/Hz, Leeson estimate), schematic | -105.3 | -105.5 | -103.7 | -106.1 | noise | -115, stretch |
 
-Over ten fixed-seed mismatch samples at tt the core ratio spans 0.5115 to 0.5122, within 0.09 %
-of its typical value, and over the corners it stays within 0.19 % (tank bench in `make check`,
-schematic). Start-up at ss_hot and the push residual miss their limits and are open.
+The whole macro at tt (macro bench, `make typ`, extracted core) gives f_low 1.2225 GHz, f_high
+2.3923 GHz, a ratio of 0.5110, amplitudes of 646 and 498 mV, counts of 19 and 36 (0.528 rebuilt
+from the counts), a count error of 0.66, divide ratios of 32.0001 and 31.9999, and 20.0 and
+20.1 mW against the 30 mW limit. MACROCORNERS
 
-Open rows and parts are listed with their reasons in signoff/pending. The design review of the
-plan and its status are in doc/design_review.rst, and the design failures met on the way are in
-doc/failures.rst.
+A 3 pH bead lowers the ratio by 606 ppm (bead bench, tt, extracted core; limit 565 to 685).
+Over ten fixed-seed mismatch samples at tt the core ratio spans 0.50939 to 0.50954, within 0.02 % of its typical value (tank bench, extracted
+core), and over the corners it stays within 0.03 % of its typical value.
+
+The push residual is still five to seven times its allowance; the three attempts on it and what
+is left are recorded in "Attempts on push_residual" under doc/attempts. Open rows and parts are
+listed with their reasons in signoff/pending. The design review and its status are in
+doc/design_review.rst, and the design failures met on the way are in doc/failures.rst.
 
 ## Design notes
 
@@ -150,10 +154,34 @@ and count to sequencer.log in the run folder.
 
 ## Layout
 
-The core is not drawn yet. When it is, its layout key goes on the core itself rather than on its
-leaf cells, and the tank and spur benches use its single extracted netlist, with the resistance
-of the tank leads between the cells. That routing carries the full tank current, and by hand
-arithmetic about 1 ohm in each lead would take a quarter of the high mode's swing at ss.
+The core is drawn by one Magic script, layout/core.tcl, with the kit's device generators. Each
+block is a cell drawn by its own procedure with its device sizes at the top, and the script
+assembles them. The gm cells are mirror images at the north edge, each pair in its own deep
+n-well (PMOS in the n-well at vbp, NMOS in the isolated p-well on its tail), with the mode-gate
+cell between them and the tank ports on the north edge. The tail units of both cells are
+interleaved in two rows, each group as a cross quad around the master and the reference, with
+shorted dummies at the row ends. The tank leads are stacked metal 4 and metal 5, 24 um wide, and
+the script prints each lead's resistance from its drawn squares: 0.0033 ohm. The benches keep the
+0.05 ohm budget in each lead at the level above the core.
+
+![core layout](doc/core_layout.png)
+
+| Figure | Value | Source |
+|---|---|---|
+| Core area | 260.5 x 514.4 um (0.134 mm2) | `make core-gds` |
+| DRC, KLayout deck and Magic's full rules | 0 errors | `signoff run signoff/core.toml` |
+| LVS against cells/core.spice and its blocks | match | `signoff run signoff/core.toml` |
+| Core supply current at mid code, extracted | 7.97 to 8.07 mA over the corners | row core_supply, core_dc bench |
+
+core is the listed leaf in signoff/furtwin.toml with its layout, so the tank, bead, push, spur
+and macro benches simulate its extraction (capacitance only). Magic writes every finger as its
+own device, about 1,100 in all, which made a tank run ten times slower than the schematic, so
+`make core-netlist` merges each device's fingers into one instance with nf set
+(scripts/merge_fingers.tcl), and that netlist is what the benches simulate. The extraction adds
+about 0.4 pF a coil of wiring, and the tank MIMs are sized on it.
+
+The layout fault (tests/faults/layout_floating_pwell.patch) removes the via that ties a gm
+cell's NMOS p-tap ring to its tail, and core.toml's LVS catches it.
 
 ## Use
 
@@ -161,8 +189,11 @@ arithmetic about 1 ohm in each lead would take a quarter of the high mode's swin
     make check    # builds from source, runs the script tests, then signoff run on each configuration
 
 `make tank` and `make spur` run single benches, and `make review` the mode-gate on-resistance at
-every corner. The project needs these tools
-of the machine, which CI checks for and does not install:
+every corner. `make core` draws the core and runs its DRC, LVS and extraction, `make core-png`
+redraws the picture above, `make suppression` runs the mode-selection bench at every corner and
+`make crossed` each block's shortest bench at the crossings of the ranges. The last two are
+outside CI, and their results are in doc/design_review.rst. The project needs these tools of the
+machine, which CI checks for and does not install:
 
 | Tool | Used for |
 |---|---|
@@ -170,4 +201,5 @@ of the machine, which CI checks for and does not install:
 | ngspice 45 with XSPICE d_cosim and ivlng | every bench |
 | Icarus Verilog 13 | the sequencer in the macro bench and its own bench |
 | SKY130 PDK at $PDK_ROOT | device models and sky130_fd_sc_hd cells |
+| Magic 8.3, Netgen and KLayout | drawing the core, DRC, extraction and LVS |
 | tclsh 8.6 with tcllib, make, patch | measurements, tests and the build (Debian packages) |
