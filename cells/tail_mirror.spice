@@ -7,11 +7,11 @@
 xref rs iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrefc iref vcn rs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* turn-around, 262 uA
+* turn-around, 261 uA
 * The PMOS copy's Vsd follows vdd while its diode's does not; at L = 4 um that moves its
 * current by 0.4 % over the supply range.
-xup us iref vss vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74
-xupc pu vcn us vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74
+xup us iref vss vss sky130_fd_pr__nfet_01v8 w=41.8 l=1 nf=4 ad=6.061 as=9.092 pd=42.96 ps=64.44
+xupc pu vcn us vss sky130_fd_pr__nfet_01v8 w=41.8 l=0.5 nf=4 ad=6.061 as=9.092 pd=42.96 ps=64.44
 xpu pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=4 nf=40 ad=232 as=243.6 pd=1612 ps=1692
 xpc nbias pu vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=4 nf=40 ad=232 as=243.6 pd=1612 ps=1692
 
@@ -23,7 +23,7 @@ xcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.
 xrcs vcs vcn vss sky130_fd_pr__res_high_po_0p35 l=2
 xrcn vdd vcn vss sky130_fd_pr__res_high_po_0p35 l=100
 
-* gate-line master, 262 uA
+* gate-line master, 261 uA
 * The units' drains step by 0.5 V at en and push charge into the gate line through Cgd. The
 * master brings it back in a few ns, where the 50 uA reference took 45 ns. It runs at the units'
 * 3.1 uA/um, low enough that a unit at 0.3 V of Vds is well in saturation.

@@ -30,7 +30,7 @@ Findings on the plan
        vdd - 0.4 V), and each NMOS pair's p-well sits on its tail.
      - bias bench (cell current with the tails held at 0.35 V) and tank bench (tail voltage
        while running, vtail_*_mv, extracted core).
-     - Cell current 3.01 to 3.05 mA at every corner and supply; tail 0.38 to 0.44 V in the
+     - Cell current 2.99 to 3.04 mA at every corner and supply; tail 0.38 to 0.44 V in the
        tank at tt and ss_cold. Covered.
    * - 2
      - The mode gates sit in the transmission-gate dead zone at ss_cold, so the low mode could
@@ -58,7 +58,7 @@ Findings on the plan
      - Tails switched at their gates take 35 to 50 ns, while the kick's high-mode half decays
        in 0.86 ns.
      - major
-     - Drain-switched groups, a 262 uA gate-line master, cancellation caps, and 0.1 mA a cell
+     - Drain-switched groups, a 261 uA gate-line master, cancellation caps, and 0.1 mA a cell
        kept alive while en is low.
      - bias bench prints the time at which the held tail's current reaches 90 % (t90_ns_*);
        the tank bench prints the anti-symmetric tank voltage 0.2 to 0.4 ns after en
@@ -208,7 +208,7 @@ ff_cold unless named otherwise.
        fed from the turn-around line.
      - bias bench (tail_mirror and well_bias, tails held at 0.35 V, 1.62 to 1.98 V), own rows
        bias_supply (at most 1 %) and bias_current (2.97 to 3.03 mA at 1.62 V).
-     - 0.46 to 0.67 % over the supply range, 3.006 to 3.031 mA at 1.62 V. Fixed.
+     - 0.46 to 0.67 % over the supply range, 2.992 to 3.017 mA at 1.62 V. Fixed.
    * - 19
      - The low mode is limited by the supply at the slow corners.
      - major

@@ -1022,8 +1022,8 @@ proc tail_mirror {} {
     set turn_finger 20.0
     set cascode_bias {xcp pfet 100 4 4}
     set small {
-        {xksp nfet 4 0.15 1} {xkp nfet 32 1 4} {xdiv nfet 16 1 2} {xup nfet 42 1 4}
-        {xupc nfet 42 0.5 4} {xrefc nfet 8 0.5 1} {xcn nfet 1 1.5 1} {xks nfet 32 1 4}
+        {xksp nfet 4 0.15 1} {xkp nfet 32 1 4} {xdiv nfet 16 1 2} {xup nfet 41.8 1 4}
+        {xupc nfet 41.8 0.5 4} {xrefc nfet 8 0.5 1} {xcn nfet 1 1.5 1} {xks nfet 32 1 4}
         {xkss nfet 4 0.15 1}
     }
     set cascode_res_l 2

@@ -70,19 +70,37 @@ the table; `make typ` is the macro run at tt.
 | Cell current change over 1.62 to 1.98 V (%), schematic | 0.53 | 0.67 | 0.57 | 0.46 | bias | 1, own row |
 | High-mode phase noise at 1 MHz (dBc/Hz, Leeson estimate), schematic | -105.3 | -105.5 | -103.7 | -106.1 | noise | -115, stretch |
 
+The rows that the specification holds on the extracted core, beside the same benches on the
+schematic (`signoff sim signoff/furtwin.toml tank spur --schematic --corner CORNER`). The
+extraction adds about 0.4 pF a coil of wiring, so the schematic runs 5 % fast, with the tank
+MIMs sized for the extraction.
+
+| Figure | Netlist | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Ratio | schematic | 0.50958 | 0.50957 | 0.50915 | 0.50980 |
+| | extracted | 0.50948 | 0.50958 | 0.50934 | 0.50948 |
+| Start-up low, high (ns) | schematic | 8.0, 9.3 | 7.6, 10.0 | 9.3, 14.1 | 6.1, 5.8 |
+| | extracted | 9.7, 12.9 | 8.9, 13.5 | 11.0, 20.3 | 7.7, 7.5 |
+| Spur low, high (dBc) | schematic | -81.7, -73.6 | -75.9, -70.4 | -74.8, -69.2 | -82.6, -74.8 |
+| | extracted | -83.8, -76.7 | -80.5, -74.8 | -78.7, -73.1 | -83.4, -76.3 |
+
 The whole macro at tt (macro bench, `make typ`, extracted core) gives f_low 1.2225 GHz, f_high
 2.3923 GHz, a ratio of 0.5110, amplitudes of 646 and 498 mV, counts of 19 and 36 (0.528 rebuilt
 from the counts), a count error of 0.66, divide ratios of 32.0001 and 31.9999, and 20.0 and
-20.1 mW against the 30 mW limit. MACROCORNERS
+20.1 mW against the 30 mW limit. Over the corners (macro bench in `make check`, extracted core)
+the macro ratio is 0.5109 to 0.5112, the count error 0.31 to 0.66 counts, the divide ratios
+31.9997 to 32.0001, and the power 17.5 mW at the ss corners and 22.7 mW at ff_cold. Settling
+after a mode change takes 42 to 45 ns at the ss corners, 164 ns at ff_cold and 356 ns at tt,
+against the 200 ns stretch goal.
 
 A 3 pH bead lowers the ratio by 606 ppm (bead bench, tt, extracted core; limit 565 to 685).
 Over ten fixed-seed mismatch samples at tt the core ratio spans 0.50939 to 0.50954, within 0.02 % of its typical value (tank bench, extracted
 core), and over the corners it stays within 0.03 % of its typical value.
 
-The push residual is still five to seven times its allowance; the three attempts on it and what
-is left are recorded in "Attempts on push_residual" under doc/attempts. Open rows and parts are
-listed with their reasons in signoff/pending. The design review and its status are in
-doc/design_review.rst, and the design failures met on the way are in doc/failures.rst.
+The push residual is still four to seven times its allowance. The three attempts on it and what
+is left are recorded in "Attempts on push_residual". Open rows and parts are
+listed with their reasons in signoff/pending. The design review and the status of each finding
+are in "Design review", and the design failures met on the way are in "Design failures".
 
 ## Design notes
 
@@ -115,7 +133,7 @@ and bias. The low mode's smaller swing keeps the conducting set's junctions unde
 forward bias.
 
 The tail mirror switches binary-weighted groups at their drains, so its gate line does not move
-at en. A 262 uA master diode and small cancellation caps bring back the charge that the
+at en. A 261 uA master diode and small cancellation caps bring back the charge that the
 switching drains still couple into it. While en is low, 0.1 mA a cell holds the tank common mode
 near its running value, so that en does not throw the MIM-coupled gates down.
 
@@ -192,7 +210,7 @@ cell's NMOS p-tap ring to its tail, and core.toml's LVS catches it.
 every corner. `make core` draws the core and runs its DRC, LVS and extraction, `make core-png`
 redraws the picture above, `make suppression` runs the mode-selection bench at every corner and
 `make crossed` each block's shortest bench at the crossings of the ranges. The last two are
-outside CI, and their results are in doc/design_review.rst. The project needs these tools of the
+outside CI, and their results are in "Design review". The project needs these tools of the
 machine, which CI checks for and does not install:
 
 | Tool | Used for |
