@@ -133,10 +133,14 @@ let dcin_ff_per_v = ($cap_high_upper - $cap_high_lower) / 0.04
 print cin_low_ff cin_ff dcin_low_ff_per_v dcin_ff_per_v
 
 * low band, 1.1 GHz at 0.25 V differential
-tran 5p 540n 0 28p
+* The chain's delay settles for about 60 ns after the tone starts. A fout
+* edge that drifts across an input edge inside the window adds or drops one
+* input count (32.06 at ff_cold_rchigh with nothing lost), so both counts
+* start after 60 ns.
+tran 5p 570n 0 28p
 let level = v(out) / v(vdiv)
-meas tran first_low when level=0.5 rise=2
-meas tran last_low when level=0.5 rise=18
+meas tran first_low when level=0.5 rise=3
+meas tran last_low when level=0.5 rise=19
 let rising_in = ((v(genp) - v(genn)) gt 0)
 let points = length(rising_in)
 let rising_in = (rising_in[1,points-1] - rising_in[0,points-2]) gt 0.5
@@ -147,10 +151,10 @@ print div_ratio_low
 * high band, 2.7 GHz at 0.25 V differential, also the power point
 alter @vsinep[sin] = [ 1.0 0.125 2.7e9 0 0 ]
 alter @vsinen[sin] = [ 1.0 -0.125 2.7e9 0 0 ]
-tran 2p 235n 0 11p
+tran 2p 270n 0 11p
 let level = v(out) / v(vdiv)
-meas tran first_high when level=0.5 rise=2
-meas tran last_high when level=0.5 rise=18
+meas tran first_high when level=0.5 rise=6
+meas tran last_high when level=0.5 rise=22
 let rising_in = ((v(genp) - v(genn)) gt 0)
 let points = length(rising_in)
 let rising_in = (rising_in[1,points-1] - rising_in[0,points-2]) gt 0.5

@@ -10,7 +10,7 @@ set wr_vecnames
 * mode pin and run length of each mode, as in the tank bench
 set modes = ( low high )
 set selects = ( 0 1 )
-set stops = ( 180n 140n )
+set stops = ( 215n 155n )
 
 foreach vdd 1.62 1.80 1.98
 alterparam supply = $vdd

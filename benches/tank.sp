@@ -8,11 +8,11 @@ set wr_singlescale
 set wr_vecnames
 
 * mode pin and run length of each mode
-* The post script's window opens 40 ns after en, and these lengths leave at least 150 periods
+* The post script's window opens 80 ns after en, and these lengths leave at least 150 periods
 * after it at 1.15 GHz and 2.24 GHz.
 set modes = ( low high )
 set selects = ( 0 1 )
-set stops = ( 180n 140n )
+set stops = ( 215n 155n )
 
 foreach k 1 2
 set mode = $modes[$k]

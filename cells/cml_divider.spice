@@ -7,11 +7,14 @@ xccp clkp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn clkn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * clock bias string, 180 kohm, gp at 0.68 vdd
-* The 10 kohm step holds gp 0.1 V above gn. A dead input then parks the
-* master in track and the slave in hold. With 40 to 60 mV the pair splits
-* only about 65/35 and the stage keeps free-running at tt and ss_hot.
+* The step holds gp 92 mV above gn at 1.62 V and 113 mV at 1.98 V. A dead
+* input then parks the master in track and the slave in hold. The step
+* scales with vdd, so the hold is weakest at 1.62 V and 70 C, where the pair
+* splits only about 73/27. Do not raise it: with 0.25 V of input at 2.7 GHz
+* the clock must still swing about 0.1 V past the step, and at ff_cold with
+* high resistors a step 8 % longer lost cycles.
 xrtop vdd bp vss sky130_fd_pr__res_high_po w=0.35 l=56.84
-xroff bp bn vss sky130_fd_pr__res_high_po w=0.35 l=9.07
+xroff bp bn vss sky130_fd_pr__res_high_po w=0.35 l=9.3
 xrbot bn vss vss sky130_fd_pr__res_high_po w=0.35 l=111.83
 
 * gate feed, 40 kohm, coupling corner near 20 MHz
@@ -33,24 +36,28 @@ xckmt cmt gp tm vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58
 xckmh cmh gn tm vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * master track, inverted feedback from the slave
-xmtp mp outp cmt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtn mn outn cmt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The track pairs are narrow and the hold pairs wide. With a dead input the
+* stage otherwise settles into a small ring oscillation around its symmetric
+* point (1.36 GHz at ff, 70 C, 1.62 V), since the track gain around the loop
+* beats the hold gain. The full swing still steers a narrow track pair.
+xmtp mp outp cmt vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtn mn outn cmt vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* master hold, 1.5x the track width for a firm hold at a dead input
-xmhp mp mn cmh vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmhn mn mp cmh vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* master hold
+xmhp mp mn cmh vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmhn mn mp cmh vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * slave clock pair
 xckst cst gn ts vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xcksh csh gp ts vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * slave track
-xstp outp mn cst vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xstn outn mp cst vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xstp outp mn cst vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xstn outn mp cst vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * slave hold
-xshp outp outn csh vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xshn outn outp csh vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshp outp outn csh vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xshn outn outp csh vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * estimated wire loads
 cwgp gp vss 3f

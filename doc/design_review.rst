@@ -93,8 +93,8 @@ Findings on the plan
    * - 8
      - A dead tank can give a live-looking count, since an AC-coupled CML stage free-runs.
      - major
-     - The clock inputs of the first stage and its dummy sit 100 mV apart (40 mV was not
-       enough); the macro bench starts with a window at en low.
+     - The clock inputs of the first stage and its dummy sit 92 to 113 mV apart over the
+       supply range (40 mV was not enough); the macro bench starts with a window at en low.
      - macro bench dead window (count_error expects zero); divider bench and its own row
        divider_dead at every corner.
      - Dead window counted 0 at every corner; dead_edges 0 at every corner. Covered.
@@ -228,12 +228,13 @@ ff_cold unless named otherwise.
      - The frequencies are read while the bias is still settling.
      - major
      - vgn from a 360 uA replica over 390 ohm, the NMOS p-wells on their tails, the n-well
-       bias at 400 uA, a 180 uA master for the vgn copy; the windows open 40 ns after en.
+       bias at 400 uA, a 180 uA master for the vgn copy; the windows open 80 ns after en.
      - tank bench prints the drift over its window (own rows drift_low and drift_high, at
        most 5 ppm) and the bias settling time (bias_settle_*_ns); the push bench prints the
        drift of every window.
-     - Drift low/high 2.3/1.3, 30/9.7, 21/3.0 and 2.7/1.8 ppm; bias within 1 mV 46 ns after
-       en at tt, against the 20 ns budget. Open at the ss corners.
+     - Bias within 1 mV 46 ns after en at tt and 56 ns at ss_cold, against the 20 ns budget,
+       so the windows open 80 ns after en; drift at most 3.4 ppm at every corner (extracted
+       core). The 20 ns budget stays open.
    * - 22
      - The tank-lead estimate was 2.8 times too low.
      - major
@@ -340,6 +341,59 @@ as it stood before the tank MIMs were resized on the extraction.
 At code 0 (1 mA a cell) neither mode starts at any corner: the damping that keeps the low mode
 off the rails at mid code leaves too little gain at the lowest code. The loss ratio misses 2 at
 the slow corners because the gate sets' Ron is 97 to 197 ohm there. Both stay open.
+
+Crossed corners
+---------------
+``make crossed`` runs each block's shortest bench once at the crossings that the ranges allow,
+with the core extracted: ss at 1.62 V and 0 C with res and cap low (ss_cold_rclow), ff at 1.62 V
+and 70 C with typical res and cap (ff_hot_lv), and ff at 1.98 V and 0 C with res and cap high
+(ff_cold_rchigh). The corners are in benches/crossed.toml, which includes the project's
+configuration, so the locked corners stay as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold_rclow
+     - ff_hot_lv
+     - ff_cold_rchigh
+   * - bias: cell current at 1.62 V, change over supply
+     - 3.009 mA, 0.69 %
+     - 2.998 mA, 0.45 %
+     - 2.991 mA, 0.47 %
+   * - gm_ac: capacitance beside the MIM, low and high
+     - 0.34, 0.37 pF
+     - 0.35, 0.37 pF
+     - 0.35, 0.37 pF
+   * - gates: channel Ron, worst over 0.6 to 1.1 V
+     - 197 ohm
+     - 64 ohm
+     - 17 ohm
+   * - divider: dead edges in 20 us, divide ratios
+     - 0, 32 and 32
+     - 0, 32 and 32
+     - 0, 32 and 32
+   * - tank: ratio
+     - 0.50888
+     - 0.50832
+     - 0.51023
+   * - tank: start-up low, high
+     - 9.2, 9.3 ns
+     - 13.3, 22.4 ns
+     - 8.4, 11.9 ns
+   * - tank: gate-well forward bias, low mode
+     - 308 mV
+     - 357 mV
+     - 431 mV
+
+The first pass, on the schematic core, found the divider free-running with a dead input at
+ff_hot_lv (3268 fout edges in 20 us): the first CML stage settled into a small ring oscillation
+around its symmetric point, because its track pairs' loop gain beat its hold pairs'. The track
+pairs are now narrower and the hold pairs wider, the clock offset is a little larger, and the
+own row divider_dead_hot holds the case at ff_cold's process with vdiv at 1.62 V and 70 C. The
+only miss left is the gate-well forward bias at ff_cold_rchigh, 431 mV against 400 mV, which is
+listed as open. Every other row of these benches holds at the three crossings, and the ratio
+stays within 0.23 % of its typical value.
 
 Run times at tt
 ---------------

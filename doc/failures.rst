@@ -58,8 +58,8 @@ CML divider held by its own offset
 ----------------------------------
 With the planned 40 mV between the clock inputs the clock pair split only about 65/35, and a
 first stage with a dead input kept free-running at tt and ss_hot. At 120 mV the stage missed
-cycles at 2.7 GHz with 0.25 V of input. The offset is 100 mV, which holds the latches and still
-divides at both band edges at every corner.
+cycles at 2.7 GHz with 0.25 V of input. The offset was set near 100 mV, which holds the latches and still
+divides at both band edges at the locked corners (see also the first stage at 70 C below).
 
 CML divider starting metastable
 -------------------------------
@@ -221,3 +221,23 @@ The extraction adds about 0.56 pF to each tank node, 180 fF of it across each co
 schematic had none. Both modes came out 5 % low (f_high 2.168 GHz at ss_cold, under the
 divider's 2.2 GHz), while the ratio moved by 0.02 %. The tank MIMs went from 1.53 to 1.35 pF
 each, which puts both modes back inside the divider's range at every corner.
+
+First CML stage free-running at 70 C and 1.62 V
+-----------------------------------------------
+The first stage's clock offset comes from a resistor ratio, so it falls to 90 mV at 1.62 V, and
+at 70 C the clock pair split the tail only 73/27. With 8 um track pairs and 12 um hold pairs the
+stage had no latched operating point at ff, 70 C and 1.62 V, and with a dead input it settled
+into a 1.36 GHz ring oscillation, 3268 fout edges in 20 us (make crossed, ff_hot_lv). It did the
+same at tt and ss at 70 C and 1.62 V with typical resistors. The track pairs are now 5 um and the
+hold pairs 18 um, and the offset is 92 mV at 1.62 V. A larger offset alone did not work, since
+the stage needed about 120 mV, and at 127 mV ss_cold lost cycles at 2.7 GHz. The window is
+narrow: the stage still free-runs at 82 mV, a step 8 % longer loses cycles at ff with res and
+cap high, and ff at 70 C and 1.62 V with low resistors still free-runs.
+
+Divide ratio counted while the chain settled
+--------------------------------------------
+The divider bench counted input edges from the second fout rise, about 24 ns after the 2.7 GHz
+tone started, while the chain's delay was still settling by about 40 ps. At ff with res and cap
+high a fout edge sat 11 ps before an input edge, the drift carried it across, and the bench read
+32.06 although no cycle was lost. The count now starts after 60 ns, over 16 fout periods as
+before.

@@ -3,11 +3,13 @@
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
-if {[llength $argv] != 1 || ![string is double -strict [lindex $argv 0]]} {
-    puts stderr "usage: push_post.tcl EN_TIME_S"
+# The window delay after en is the bench's, since it depends on how long its bias takes to settle.
+if {[llength $argv] != 2 || ![string is double -strict [lindex $argv 0]]
+        || ![string is double -strict [lindex $argv 1]] || [lindex $argv 1] < 0} {
+    puts stderr "usage: push_post.tcl EN_TIME_S WINDOW_DELAY_S"
     exit 2
 }
-set en_time [lindex $argv 0]
+lassign $argv en_time wave::window_delay
 if {[catch {wave::run_dir} folder]} {
     puts stderr "push_post: $folder"
     exit 1

@@ -48,11 +48,13 @@ proc pair_margins {data from to} {
         vsd [wave::window_min $times $pmos $from $to]
 }
 
-if {[llength $argv] != 1 || ![string is double -strict [lindex $argv 0]]} {
-    puts stderr "usage: tank_post.tcl EN_TIME_S"
+# The window delay after en is the bench's, since it depends on how long its bias takes to settle.
+if {[llength $argv] != 2 || ![string is double -strict [lindex $argv 0]]
+        || ![string is double -strict [lindex $argv 1]] || [lindex $argv 1] < 0} {
+    puts stderr "usage: tank_post.tcl EN_TIME_S WINDOW_DELAY_S"
     exit 2
 }
-set en_time [lindex $argv 0]
+lassign $argv en_time wave::window_delay
 if {[catch {wave::run_dir} folder]} {
     puts stderr "tank_post: $folder"
     exit 1

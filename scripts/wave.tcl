@@ -7,8 +7,8 @@ namespace eval wave {
     # low mode below this frequency, high mode at or above
     variable mode_split 1.75e9
 
-    # Measurement windows open 40 ns after en, twice the bias settling budget, or later if the
-    # envelope has not settled by then.
+    # Delay from en to the opening of a measurement window, set by each post script from its
+    # bench; a window opens later if the envelope has not settled by then.
     variable window_delay 40e-9
 }
 

@@ -47,14 +47,17 @@ room at the bottom of the swing, and the damping went to 196 ohm.
   residual_share 5.66.
 - Push bench on the extracted core, with the tank MIMs resized on the extraction: pushing_ppm
   211, 793 and 473, residual_ppm 288, 1339 and 457, residual_share 5.46, 6.75 and 3.87 at tt,
-  ss_cold and ss_hot. At ss_cold and ss_hot the 1.62 V low-mode window still drifts by 41 and
-  33 ppm.
+  ss_cold and ss_hot. At ss_cold and ss_hot the 1.62 V low-mode window still drifted by 41 and
+  33 ppm, because the window opened 40 ns after en and the bias needs about 55 ns there.
+- The same with the windows opened 80 ns after en, every window within 4 ppm of drift:
+  pushing_ppm 214, 739 and 448, residual_ppm 281, 1300 and 433, residual_share 5.24, 7.04 and
+  3.87 at tt, ss_cold and ss_hot. This is the best figure so far.
 
 What is left
 ------------
 At 1.62 V the low mode still sits lower than the rebuilt value: at ss_cold its NMOS pair keeps
 only about 110 mV of Vds at the bottom of the swing, so the low mode is partly limited by the
-supply there, and the bias is still settling in its window. At tt the high mode has a shallow
+supply there. At tt the high mode has a shallow
 minimum near 1.80 V (+234 and +133 ppm at 1.62 and 1.98 V), whose cause was not found. The
 next steps are more headroom for the NMOS pair at 1.62 V (a lower tail node with wider tail
 units, or a wider PMOS pair for a higher common mode), and a run with the bias held ideal on

@@ -64,7 +64,7 @@ set t_low [expr {[signals::startup_peak 1.21e9 1e-3 0.6 4e-9 5e-9 0.3] - 5e-9}]
 set t_high [expr {[signals::startup_peak 2.42e9 1e-3 0.35 3e-9 5e-9 0.3] - 5e-9}]
 
 test tank-1 {both modes} -body {
-    set result [signals::run_post tank_post.tcl $tank 5e-9]
+    set result [signals::run_post tank_post.tcl $tank 5e-9 40e-9]
     list [dict get $result status] \
         [near [figure $result f_low_ghz] 1.21 1e-6] \
         [near [figure $result f_high_ghz] 2.42 1e-6] \
@@ -79,7 +79,7 @@ test tank-1 {both modes} -body {
 # Vsd 1.8 - 1.50 against 1.8 - 1.60. High mode: 1.20 - 0.175 - 0.55 against 1.24 - 0.21 - 0.45,
 # and 1.8 - 1.375 against 1.8 - 1.45.
 test tank-1b {common mode, pair margins and drift} -body {
-    set result [signals::run_post tank_post.tcl $tank 5e-9]
+    set result [signals::run_post tank_post.tcl $tank 5e-9 40e-9]
     list [dict get $result status] \
         [near [figure $result cm_low_mv] 1220.0 0.5] \
         [near [figure $result cm_high_mv] 1220.0 0.5] \
@@ -99,7 +99,7 @@ test tank-1c {primary and secondary the other way round} -setup {
     write_tank $folder tank_low.dat $tank_times $low {*}$swap scale [expr {1.0 / 1.2}]
     write_tank $folder tank_high.dat $tank_times $high {*}$swap scale [expr {-1.0 / 1.2}]
 } -body {
-    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    set result [signals::run_post tank_post.tcl $folder 5e-9 40e-9]
     list [dict get $result status] \
         [near [figure $result cm_low_mv] 1220.0 0.5] \
         [near [figure $result vds_min_low_mv] 350.0 1.0] \
@@ -115,7 +115,7 @@ test tank-1d {drift of a chirp over the window} -setup {
     write_tank $folder tank_low.dat $tank_times [chirped_startup $tank_times 1.21e9 1e3 1e-3 0.6 4e-9 5e-9]
     file copy [file join $tank tank_high.dat] $folder
 } -body {
-    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    set result [signals::run_post tank_post.tcl $folder 5e-9 40e-9]
     # The window runs from about 46 ns, where the envelope is within 2 %, to 220 ns. Its
     # quarters' middles are 130 ns apart, so 1e3 /s gives 130 ppm.
     list [dict get $result status] [near [figure $result drift_low_ppm] 130.0 3.0] \
@@ -124,12 +124,24 @@ test tank-1d {drift of a chirp over the window} -setup {
     file delete -force $folder
 } -result {0 1 1}
 
+test tank-1f {a later window delay moves the window of the drift} -setup {
+    set folder [signals::temp_dir chirp_late]
+    write_tank $folder tank_low.dat $tank_times [chirped_startup $tank_times 1.21e9 1e3 1e-3 0.6 4e-9 5e-9]
+    file copy [file join $tank tank_high.dat] $folder
+} -body {
+    set result [signals::run_post tank_post.tcl $folder 5e-9 80e-9]
+    # The window runs from 85 to 220 ns, and its quarters' middles are 101 ns apart.
+    list [dict get $result status] [near [figure $result drift_low_ppm] 101.25 3.0]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1}
+
 test tank-1e {record without the pair nodes} -setup {
     set folder [signals::temp_dir nodes]
     write_vd $folder tank_low.dat $tank_times $tank_low
     file copy [file join $tank tank_high.dat] $folder
 } -body {
-    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    set result [signals::run_post tank_post.tcl $folder 5e-9 40e-9]
     list [dict get $result status] [dict exists $result figures f_low_ghz] \
         [dict exists $result figures cm_low_mv] [dict exists $result figures cm_high_mv] \
         [string match "*low mode: *no column \"pp\"*" [dict get $result stderr]]
@@ -147,7 +159,7 @@ test tank-1f {garbled pair node} -setup {
     puts -nonewline $channel [regsub {(\n\s*\S+\s+\S+\s+)\S+} $text {\1x.2}]
     close $channel
 } -body {
-    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    set result [signals::run_post tank_post.tcl $folder 5e-9 40e-9]
     list [dict get $result status] [dict exists $result figures cm_low_mv] \
         [string match "*line 2: not a number*" [dict get $result stderr]]
 } -cleanup {
@@ -159,7 +171,7 @@ test tank-2 {low run settled in the high mode gives no t_low_ns} -setup {
     file copy [file join $tank tank_high.dat] [file join $folder tank_low.dat]
     file copy [file join $tank tank_high.dat] [file join $folder tank_high.dat]
 } -body {
-    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    set result [signals::run_post tank_post.tcl $folder 5e-9 40e-9]
     list [dict get $result status] [dict exists $result figures t_low_ns] \
         [near [figure $result t_high_ns] [expr {1e9 * $t_high}] 0.005] \
         [near [figure $result ratio] 1.0 1e-6] \
@@ -173,7 +185,7 @@ test tank-2b {a high mode that settles at 280 mV gives no t_high_ns and no error
     file copy [file join $tank tank_low.dat] [file join $folder tank_low.dat]
     write_tank $folder tank_high.dat $tank_times [signals::startup $tank_times 2.42e9 1e-3 0.28 3e-9 5e-9]
 } -body {
-    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    set result [signals::run_post tank_post.tcl $folder 5e-9 40e-9]
     list [dict get $result status] [dict exists $result figures t_high_ns] \
         [near [figure $result amp_high_mv] 280.0 0.5] [dict exists $result figures ratio] \
         [string match "*high mode peaks at 2*under 300 mV*" [dict get $result stderr]]
@@ -191,7 +203,7 @@ test tank-3 {peaks of the other mode before start-up are passed over} -setup {
     write_tank $folder tank_low.dat $tank_times $values
     file copy [file join $tank tank_high.dat] [file join $folder tank_high.dat]
 } -body {
-    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    set result [signals::run_post tank_post.tcl $folder 5e-9 40e-9]
     set expected [expr {[signals::startup_peak 1.21e9 1e-5 0.6 4e-9 5e-9 0.3] - 5e-9}]
     list [dict get $result status] [near [figure $result t_low_ns] [expr {1e9 * $expected}] 0.005]
 } -cleanup {
@@ -202,7 +214,7 @@ test tank-4 {missing record fails, the other mode is still printed} -setup {
     set folder [signals::temp_dir missing]
     file copy [file join $tank tank_low.dat] [file join $folder tank_low.dat]
 } -body {
-    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    set result [signals::run_post tank_post.tcl $folder 5e-9 40e-9]
     list [dict get $result status] [dict exists $result figures t_low_ns] \
         [dict exists $result figures ratio] \
         [string match "*high mode: *tank_high.dat: no such file*" [dict get $result stderr]]
@@ -216,7 +228,7 @@ test tank-5 {record too short to settle} -setup {
     write_tank $folder tank_low.dat $times [signals::startup $times 1.21e9 1e-3 0.6 4e-9 5e-9]
     file copy [file join $tank tank_high.dat] [file join $folder tank_high.dat]
 } -body {
-    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    set result [signals::run_post tank_post.tcl $folder 5e-9 40e-9]
     list [dict get $result status] [dict exists $result figures f_low_ghz] \
         [string match "*low mode: *at least 100 needed*" [dict get $result stderr]]
 } -cleanup {
@@ -228,7 +240,7 @@ test tank-6 {empty record fails} -setup {
     file copy [file join $cases empty.dat] [file join $folder tank_low.dat]
     file copy [file join $tank tank_high.dat] [file join $folder tank_high.dat]
 } -body {
-    set result [signals::run_post tank_post.tcl $folder 5e-9]
+    set result [signals::run_post tank_post.tcl $folder 5e-9 40e-9]
     list [dict get $result status] [string match "*empty file*" [dict get $result stderr]]
 } -cleanup {
     file delete -force $folder
@@ -238,8 +250,13 @@ test tank-7 {no en time} -body {
     dict get [signals::run_post tank_post.tcl $tank] status
 } -result 2
 
+test tank-7b {garbled or negative window delay} -body {
+    list [dict get [signals::run_post tank_post.tcl $tank 5e-9 40ns] status] \
+        [dict get [signals::run_post tank_post.tcl $tank 5e-9 -40e-9] status]
+} -result {2 2}
+
 test tank-8 {no SIGNOFF_DIR} -body {
-    set result [signals::run_post tank_post.tcl "" 5e-9]
+    set result [signals::run_post tank_post.tcl "" 5e-9 40e-9]
     list [dict get $result status] [string match "*SIGNOFF_DIR is not set*" [dict get $result stderr]]
 } -result {1 1}
 
@@ -254,7 +271,7 @@ foreach {vdd low high} {1.62 1.204e9 2.400e9 1.80 1.210e9 2.410e9 1.98 1.213e9 2
 }
 
 test push-1 {figures at three supplies} -body {
-    set result [signals::run_post push_post.tcl $push 5e-9]
+    set result [signals::run_post push_post.tcl $push 5e-9 40e-9]
     list [dict get $result status] \
         [near [figure $result f_low_1p62_ghz] 1.204 1e-7] \
         [near [figure $result f_high_1p98_ghz] 2.415 1e-7] \
@@ -274,7 +291,7 @@ test push-1b {drift of a chirp at one supply} -setup {
     }
     write_vd $folder push_high_1.80.dat $push_times [chirped_startup $push_times 2.41e9 -2e3 0.3 0.3 1e-9 0.0]
 } -body {
-    set result [signals::run_post push_post.tcl $folder 5e-9]
+    set result [signals::run_post push_post.tcl $folder 5e-9 40e-9]
     # The window runs from 45 to 160 ns, and its quarters' middles are 86 ns apart.
     list [dict get $result status] [near [figure $result drift_high_1p80_ppm] 172.5 3.0] \
         [near [figure $result drift_low_1p80_ppm] 0.0 1.0] \
@@ -290,7 +307,7 @@ test push-2 {one record missing} -setup {
     }
     file delete [file join $folder push_high_1.98.dat]
 } -body {
-    set result [signals::run_post push_post.tcl $folder 5e-9]
+    set result [signals::run_post push_post.tcl $folder 5e-9 40e-9]
     list [dict get $result status] [dict exists $result figures residual_share] \
         [dict exists $result figures f_low_1p98_ghz] \
         [string match "*push_high_1.98.dat: no such file*" [dict get $result stderr]]
@@ -305,7 +322,7 @@ test push-3 {record in the wrong mode} -setup {
     }
     file copy -force [file join $push push_high_1.62.dat] [file join $folder push_low_1.62.dat]
 } -body {
-    set result [signals::run_post push_post.tcl $folder 5e-9]
+    set result [signals::run_post push_post.tcl $folder 5e-9 40e-9]
     list [dict get $result status] [dict exists $result figures residual_share] \
         [string match "*low mode at 1.62 V: settled at 2.4000 GHz, in the other mode*" [dict get $result stderr]]
 } -cleanup {

@@ -63,9 +63,9 @@ the table; `make typ` is the macro run at tt.
 | f_low, f_high (GHz) | 1.2242, 2.4028 | 1.1691, 2.2943 | 1.1655, 2.2882 | 1.2895, 2.5310 | tank | divider input range |
 | Amplitude low, high (mV, differential peak) | 647, 500 | 682, 449 | 704, 405 | 572, 587 | tank | |
 | Start-up low, high (ns) | 9.7, 12.9 | 8.9, 13.5 | 11.0, 20.3 | 7.7, 7.5 | tank | 100 |
-| Frequency drift over the window, low, high (ppm) | 0.9, 1.1 | 41, 11 | 33, 2.4 | 0.3, 0.6 | tank | 5, own rows |
+| Frequency drift over the window, low, high (ppm) | 0.8, 0.8 | 0.4, 1.6 | 1.2, 3.4 | 0.6, 0.2 | tank | 5, own rows |
 | Least NMOS Vds in the low mode (mV) | 354 | 108 | 163 | 593 | tank | 150, own row |
-| Push residual share | 5.46 | 6.75 | 3.87 | | push | at most 1 |
+| Push residual share | 5.24 | 7.04 | 3.87 | | push | at most 1 |
 | Ripple spur low, high (dBc) | -83.8, -76.7 | -80.5, -74.8 | -78.7, -73.1 | -83.4, -76.3 | spur | -40 |
 | Cell current change over 1.62 to 1.98 V (%), schematic | 0.53 | 0.67 | 0.57 | 0.46 | bias | 1, own row |
 | High-mode phase noise at 1 MHz (dBc/Hz, Leeson estimate), schematic | -105.3 | -105.5 | -103.7 | -106.1 | noise | -115, stretch |
@@ -120,8 +120,8 @@ at most 0.7 % over 1.62 to 1.98 V (bias bench, every corner).
 The bias must also settle before any frequency is read. At en the tank common mode steps down
 and the gates' coupling caps push about 0.5 pC into vgn, so vgn comes from a 360 uA replica over
 390 ohm, and the n-well bias runs at 400 uA into 950 ohm. At tt every bias node is within 1 mV
-of its end value 46 ns after en, and the tank bench's frequency drifts by about 2 ppm over its
-window.
+of its end value 46 ns after en (56 ns at ss_cold), so the tank and push benches open their
+measurement windows 80 ns after en, where the frequency drifts by at most 3.4 ppm.
 
 Two poly resistors of about 200 ohm sit where the high-mode gates sit (pp-sn, pn-sp). They carry
 no current in the high mode and cut the low mode's tank resistance to a third, so that its swing
@@ -138,7 +138,7 @@ switching drains still couple into it. While en is low, 0.1 mA a cell holds the 
 near its running value, so that en does not throw the MIM-coupled gates down.
 
 The first CML stage taps the primary through 206 fF caps into its own bias, with the two clock
-inputs 100 mV apart so that a dead tank holds the latches. An identical stage with the same load
+inputs about 0.1 V apart so that a dead tank holds the latches. An identical stage with the same load
 sits on the secondary. The TSPC stages hold every dynamic node with a weak keeper, so a stopped
 oscillator gives no fout edge however long it is stopped.
 
