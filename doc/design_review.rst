@@ -390,9 +390,10 @@ The first pass, on the schematic core, found the divider free-running with a dea
 ff_hot_lv (3268 fout edges in 20 us): the first CML stage settled into a small ring oscillation
 around its symmetric point, because its track pairs' loop gain beat its hold pairs'. The track
 pairs are now narrower and the hold pairs wider, the clock offset is a little larger, and the
-own row divider_dead_hot holds the case at ff_cold's process with vdiv at 1.62 V and 70 C. The
-only miss left is the gate-well forward bias at ff_cold_rchigh, 431 mV against 400 mV, which is
-listed as open. Every other row of these benches holds at the three crossings, and the ratio
+own row divider_dead_hot holds the case at tt's process with vdiv at 1.62 V and 70 C. Two misses
+are left and listed as open: the gate-well forward bias at ff_cold_rchigh, 431 mV against
+400 mV, and the first stage at ff, 70 C and 1.62 V with low resistors, which still free-runs
+with a dead input (89 fout edges in 600 ns of a cut-down run). Every other row of these benches holds at the three crossings, and the ratio
 stays within 0.23 % of its typical value.
 
 Run times at tt
