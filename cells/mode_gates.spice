@@ -24,9 +24,9 @@ xhn2 pn mf sp bnh sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd
 xhp2 pn mbb sp bph sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 
 * low-mode damping, where the high set sits
-* These carry no current in the high mode. In the low mode they halve the tank resistance,
-* so its swing is set by the tail current rather than clipped by the rails, where the
-* devices' capacitance moves the low mode by 5 % per volt of swing.
+* About 200 ohm each. They carry no current in the high mode, and in the low mode they cut
+* the tank resistance to a third, so its swing is set by the tail current and stays small
+* enough that the conducting gate set's junctions stay under 400 mV of forward bias.
 xrx1 pp sn sky130_fd_pr__res_generic_po w=4 l=16
 xrx2 pn sp sky130_fd_pr__res_generic_po w=4 l=16
 

@@ -88,8 +88,9 @@ Findings on the plan
      - major
      - Short benches built on the tank; every deck timed once at tt.
      - Time and steps from each deck's log at tt (ms a step).
-     - See the timing table below. The macro bench takes about 9 min at tt, over the 6 min
-       budget. The whole of .ci/run on a clean clone took 22 min on 8 cores. Open.
+     - See the timing table below, from an earlier landing. The macro bench on the extracted
+       core took 7.3 min at tt inside the CI run, over the 6 min budget. The whole of .ci/run on
+       a clean clone took 23 min on 8 cores. Open.
    * - 8
      - A dead tank can give a live-looking count, since an AC-coupled CML stage free-runs.
      - major
@@ -266,7 +267,7 @@ ff_cold unless named otherwise.
        gate sets so that the common-mode sense carries no current; the macro bench prints the
        ratio rebuilt from the two counts.
      - tank rig, gates bench, own row count_ratio (0.45 to 0.55).
-     - count_ratio 0.528 at tt (19 and 36 counts). Fixed.
+     - count_ratio 0.500 to 0.529 over the corners (17 to 19 and 34 to 38 counts). Fixed.
    * - 26
      - The damping raises the low mode's phase noise and the bead reading's frequency floor.
      - minor

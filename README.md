@@ -26,7 +26,7 @@ unselected mode with a full differential swing, so one tank gives two modes and 
        | div_bias         | nbias      |  gm_cell  |<-----| k = 0.6     |
        |            +-----v------+     |(secondary)| sp,sn| R = 2.8 ohm |
        |            | well_bias  |     +-----------+      +-------------+
-       |            +-----+------+ vbn, vbp, vgn to the cells
+       |            +-----+------+ vbp, vgn to the cells
        |                  |
        |            +-----v------+ mode
        |            | mode_gates |<----- pp-sp pn-sn (low), pp-sn pn-sp (high)
@@ -52,21 +52,22 @@ divider chain, its dummy and the output buffer are on vdiv. The transformer is a
 ## Results
 
 The core is drawn, and every figure below that includes it comes from its extracted netlist
-(capacitance only, fingers merged), unless it says schematic. The figures are from
-`signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0` at the four corners of the
+(capacitance only, fingers merged), unless it says schematic. The figures are from the
+`signoff run signoff/furtwin.toml` of `make check` on a clean clone, at the four corners of the
 locked limits (tt; ss at 1.62 V and 0 C or 70 C; ff at 1.98 V and 0 C), with the bench named in
-the table; `make typ` is the macro run at tt.
+the table. `signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0` repeats one of
+them, and `make typ` is the macro run at tt.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench | Limit |
 |---|---|---|---|---|---|---|
-| Ratio, core and first divider stages | 0.50948 | 0.50958 | 0.50934 | 0.50948 | tank | 0.49 to 0.52, within 0.5 % of tt |
-| f_low, f_high (GHz) | 1.2242, 2.4028 | 1.1691, 2.2943 | 1.1655, 2.2882 | 1.2895, 2.5310 | tank | divider input range |
-| Amplitude low, high (mV, differential peak) | 647, 500 | 682, 449 | 704, 405 | 572, 587 | tank | |
-| Start-up low, high (ns) | 9.7, 12.9 | 8.9, 13.5 | 11.0, 20.3 | 7.7, 7.5 | tank | 100 |
-| Frequency drift over the window, low, high (ppm) | 0.8, 0.8 | 0.4, 1.6 | 1.2, 3.4 | 0.6, 0.2 | tank | 5, own rows |
-| Least NMOS Vds in the low mode (mV) | 354 | 108 | 163 | 593 | tank | 150, own row |
+| Ratio, core and first divider stages | 0.50947 | 0.50961 | 0.50937 | 0.50947 | tank | 0.49 to 0.52, within 0.5 % of tt |
+| f_low, f_high (GHz) | 1.2241, 2.4028 | 1.1691, 2.2942 | 1.1655, 2.2881 | 1.2894, 2.5309 | tank | divider input range |
+| Amplitude low, high (mV, differential peak) | 643, 497 | 679, 446 | 701, 402 | 569, 584 | tank | |
+| Start-up low, high (ns) | 10.1, 12.9 | 8.9, 13.5 | 11.0, 20.8 | 7.7, 7.5 | tank | 100 |
+| Frequency drift over the window, low, high (ppm) | 0.8, 0.8 | 0.5, 1.5 | 1.3, 3.2 | 0.6, 0.2 | tank | 5, own rows |
+| Least NMOS Vds in the low mode (mV) | 364 | 112 | 172 | 599 | tank | 150, own row |
 | Push residual share | 5.24 | 7.04 | 3.87 | | push | at most 1 |
-| Ripple spur low, high (dBc) | -83.8, -76.7 | -80.5, -74.8 | -78.7, -73.1 | -83.4, -76.3 | spur | -40 |
+| Ripple spur low, high (dBc) | -80.4, -72.8 | -77.0, -70.0 | -75.3, -68.4 | -82.8, -75.6 | spur | -40 |
 | Cell current change over 1.62 to 1.98 V (%), schematic | 0.53 | 0.67 | 0.57 | 0.46 | bias | 1, own row |
 | High-mode phase noise at 1 MHz (dBc/Hz, Leeson estimate), schematic | -105.3 | -105.5 | -103.7 | -106.1 | noise | -115, stretch |
 
@@ -78,24 +79,23 @@ MIMs sized for the extraction.
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | Ratio | schematic | 0.50958 | 0.50957 | 0.50915 | 0.50980 |
-| | extracted | 0.50948 | 0.50958 | 0.50934 | 0.50948 |
+| | extracted | 0.50947 | 0.50961 | 0.50937 | 0.50947 |
 | Start-up low, high (ns) | schematic | 8.0, 9.3 | 7.6, 10.0 | 9.3, 14.1 | 6.1, 5.8 |
-| | extracted | 9.7, 12.9 | 8.9, 13.5 | 11.0, 20.3 | 7.7, 7.5 |
+| | extracted | 10.1, 12.9 | 8.9, 13.5 | 11.0, 20.8 | 7.7, 7.5 |
 | Spur low, high (dBc) | schematic | -81.7, -73.6 | -75.9, -70.4 | -74.8, -69.2 | -82.6, -74.8 |
-| | extracted | -83.8, -76.7 | -80.5, -74.8 | -78.7, -73.1 | -83.4, -76.3 |
+| | extracted | -80.4, -72.8 | -77.0, -70.0 | -75.3, -68.4 | -82.8, -75.6 |
 
-The whole macro at tt (macro bench, `make typ`, extracted core) gives f_low 1.2225 GHz, f_high
-2.3923 GHz, a ratio of 0.5110, amplitudes of 646 and 498 mV, counts of 19 and 36 (0.528 rebuilt
-from the counts), a count error of 0.66, divide ratios of 32.0001 and 31.9999, and 20.0 and
-20.1 mW against the 30 mW limit. Over the corners (macro bench in `make check`, extracted core)
-the macro ratio is 0.5109 to 0.5112, the count error 0.31 to 0.66 counts, the divide ratios
-31.9997 to 32.0001, and the power 17.5 mW at the ss corners and 22.7 mW at ff_cold. Settling
-after a mode change takes 42 to 45 ns at the ss corners, 164 ns at ff_cold and 356 ns at tt,
-against the 200 ns stretch goal.
+The whole macro (macro bench, extracted core) gives a ratio of 0.5109 to 0.5112 over the corners,
+0.5110 at tt, with the ratio rebuilt from the counts at 0.500 to 0.529. The count error is 0.31
+to 0.88 counts, the divide ratios 31.9995 to 32.0001, and the power 19.9 and 20.0 mW at tt
+against the 30 mW limit (17.4 mW at the ss corners, 22.6 mW at ff_cold). Settling after a mode
+change takes 36 ns at tt and 39 and 47 ns at the ss corners; at ff_cold the bench gives no
+settling figure.
 
-A 3 pH bead lowers the ratio by 606 ppm (bead bench, tt, extracted core; limit 565 to 685).
-Over ten fixed-seed mismatch samples at tt the core ratio spans 0.50939 to 0.50954, within 0.02 % of its typical value (tank bench, extracted
-core), and over the corners it stays within 0.03 % of its typical value.
+A 3 pH bead lowers the ratio by 606 ppm (bead bench, tt, extracted core, limit 565 to 685).
+Over ten fixed-seed mismatch samples at tt the core ratio spans 0.50939 to 0.50954, within
+0.02 % of its typical value (tank bench, extracted core), and over the corners it stays within
+0.03 % of it.
 
 The push residual is still four to seven times its allowance. The three attempts on it and what
 is left are recorded in "Attempts on push_residual". Open rows and parts are
