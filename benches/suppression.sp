@@ -1,13 +1,13 @@
 * furtwin suppression: tank rig at codes 0, 4 and 7 with the unselected mode seeded at 10 mV
 .include benches/tank_rig.inc
 
-* unselected-mode seed at en, 2.5 mA for 30 ps into each coil in that mode's pattern
-* 75 fC would be 21 mV on the 3.6 pF of a coil, but the selected set shorts this pattern while
-* the pulse lasts. The envelope taken back to en (seed_unsel_*) is 12 to 24 mV over the corners
-* and codes, at least the 10 mV that the plan asks for.
+* unselected-mode seed at en, 6 mA for 30 ps into each coil in that mode's pattern
+* 180 fC would be 50 mV on the 3.6 pF of a coil, but the selected set shorts this pattern while
+* the pulse lasts, and at ff_cold its 6 ohm channel takes most of it. The envelope taken back to
+* en (seed_unsel_*) is printed for every run.
 .param seedsign={modesel > 0.5 ? -1 : 1}
-iseedp pn pp pwl(0 0 5.003n 0 5.013n 2.5m 5.033n 2.5m 5.043n 0)
-iseeds sp sn pwl(0 0 5.003n 0 5.013n {2.5m*seedsign} 5.033n {2.5m*seedsign} 5.043n 0)
+iseedp pn pp pwl(0 0 5.003n 0 5.013n 6m 5.033n 6m 5.043n 0)
+iseeds sp sn pwl(0 0 5.003n 0 5.013n {6m*seedsign} 5.033n {6m*seedsign} 5.043n 0)
 
 .control
 set num_threads=1

@@ -17,14 +17,16 @@ xn2 n gn2 tail tail sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 
 xcc1 gn1 n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc2 gn2 p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* gate bias, 4.4 kohm: the gates recover in 5 ns at en, and the tank sees 9 kohm, 1.3 % of its loss
-xrb1 vgn gn1 vss sky130_fd_pr__res_high_po_0p35 l=4
-xrb2 vgn gn2 vss sky130_fd_pr__res_high_po_0p35 l=4
+* gate bias, 2.2 kohm: the gates recover in about 3 ns at en, and the tank sees 4.5 kohm, 2.6 % of
+* its loss
+xrb1 vgn gn1 vss sky130_fd_pr__res_high_po_0p35 l=2
+xrb2 vgn gn2 vss sky130_fd_pr__res_high_po_0p35 l=2
 
 * tank MIM, anti-parallel so that bottom-plate parasitics fall on both nodes
-* 2 x 1.35 pF, sized on the extracted core, whose wiring adds about 0.4 pF a coil
-xct1 p n sky130_fd_pr__cap_mim_m3_1 w=30 l=22
-xct2 n p sky130_fd_pr__cap_mim_m3_1 w=30 l=22
+* 2 x 1.2 pF, sized on the extracted core, whose wiring adds about 0.4 pF a coil and whose
+* mode gates add about 0.3 pF
+xct1 p n sky130_fd_pr__cap_mim_m3_1 w=27 l=22
+xct2 n p sky130_fd_pr__cap_mim_m3_1 w=27 l=22
 
 * tail cap, a short for the second harmonic, so that less of it reaches the mirror's gate line
 xctl tail vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32

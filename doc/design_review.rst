@@ -30,20 +30,21 @@ Findings on the plan
        vdd - 0.4 V), and each NMOS pair's p-well sits on its tail.
      - bias bench (cell current with the tails held at 0.35 V) and tank bench (tail voltage
        while running, vtail_*_mv, extracted core).
-     - Cell current 2.99 to 3.04 mA at every corner and supply; tail 0.38 to 0.44 V in the
-       tank at tt and ss_cold. Covered.
+     - Cell current 2.99 to 3.04 mA at every corner and supply; tail 0.30 to 0.38 V in the
+       tank at every corner. Covered.
    * - 2
      - The mode gates sit in the transmission-gate dead zone at ss_cold, so the low mode could
        win in the high window.
      - blocker
      - Both sets' wells switched to the tank common mode while the set conducts (see cases 15
-       and 27); both sets 120/120 um.
+       and 27); both sets 300/300 um.
      - gates bench, channel Ron from 0.6 to 1.1 V with the damping and the common-mode sense
        taken out (make review); tank bench gives no t_*_ns in the wrong mode; make
        suppression at codes 0, 4 and 7 with the unselected mode seeded.
-     - Ron 58 ohm tt, 197 ohm ss_cold, 97 ohm ss_hot, 17 ohm ff_cold, over the 55 ohm budget.
-       At codes 4 and 7 the selected mode wins at every corner from a 12 to 24 mV seed of the
-       other; at code 0 neither mode starts. Open.
+     - Ron 21 ohm tt, 72 ohm ss_cold, 37 ohm ss_hot, 6 ohm ff_cold, over the 55 ohm budget at
+       ss_cold, where 55 ohm would take about 400 um devices. The loss ratio, which the budget
+       serves, is at least 2.09 at every corner. At codes 4 and 7 the selected mode wins at
+       every corner from a 16 to 99 mV seed of the other; at code 0 neither mode starts. Open.
    * - 3
      - A gm target of 2.5/Rp needs pairs of 1.2 to 1.5 pF a coil and pulls f_high to 2.14 GHz.
      - major
@@ -214,45 +215,50 @@ ff_cold unless named otherwise.
      - The low mode is limited by the supply at the slow corners.
      - major
      - Damping lowered to about 200 ohm, which halves the low mode's swing; the tail node
-       lowered by about 0.1 V.
+       lowered by about 0.1 V, and by about 70 mV more with vgn's replica resistor at 200 ohm.
      - tank bench prints the least Vds and Vsd of the pair devices over a cycle in each mode,
        own rows headroom_* (at least 150 mV).
-     - Least NMOS Vds in the low mode 352, 109, 166 and 587 mV; every other figure 196 mV or
-       more. Open at ss_cold.
+     - Least NMOS Vds in the low mode 462, 173, 263 and 681 mV (extracted core); every other
+       figure 274 mV or more. Fixed.
    * - 20
      - The two modes run at different tank common modes.
      - major
      - Closer swings in the two modes (see 19).
      - tank bench prints cm_low_mv and cm_high_mv.
-     - Low minus high 35, 61, 68 and -5 mV, against about 50 mV. Open at the ss corners.
+     - Low minus high 38, 68, 72 and 3 mV (extracted core), against about 50 mV. The common
+       mode rises with the swing, and the low mode swings 1.6 to 1.9 times as far as the high
+       mode at the ss corners. Open at the ss corners.
    * - 21
      - The frequencies are read while the bias is still settling.
      - major
-     - vgn from a 360 uA replica over 390 ohm, the NMOS p-wells on their tails, the n-well
-       bias at 400 uA, a 180 uA master for the vgn copy; the windows open 80 ns after en.
+     - vgn from a 360 uA replica, the NMOS p-wells on their tails, the n-well bias at
+       800 uA, and the well_bias sinks fed through a 3 us filter from the gate line, whose
+       start-up kick they passed on five times over; the windows open 80 ns after en.
      - tank bench prints the drift over its window (own rows drift_low and drift_high, at
        most 5 ppm) and the bias settling time (bias_settle_*_ns); the push bench prints the
        drift of every window.
-     - Bias within 1 mV 46 ns after en at tt and 56 ns at ss_cold, against the 20 ns budget,
-       so the windows open 80 ns after en; drift at most 3.4 ppm at every corner (extracted
-       core). The 20 ns budget stays open.
+     - Bias within 1 mV 28 to 48 ns after en (extracted core), against the 20 ns budget.
+       The swing itself moves the bias as the tank starts, and the high mode reaches full swing
+       only about 25 ns after en at ss_hot, so the budget cannot be met while start-up takes
+       that long. Drift at most 4.5 ppm at every corner. The 20 ns budget stays open.
    * - 22
      - The tank-lead estimate was 2.8 times too low.
      - major
      - The leads are drawn to the 0.05 ohm budget, and until the extracted core is in the
        benches the rig and the macro carry 0.05 ohm a lead at the level above the core.
      - tank bench amp_high_mv at ss_hot; the layout script prints each lead's resistance.
-     - High mode 391 mV at ss_hot with 0.05 ohm a lead. The drawn figures are with the
-       layout.
+     - High mode 351 mV at ss_hot on the extracted core, with 0.05 ohm a lead at the level
+       above, where the drawn leads are 0.0033 ohm. Fixed.
    * - 23
      - Mode selection has no known margin at ss_cold, and no run tries codes 0 and 7 or a
        seeded wrong mode.
      - major
-     - Both gate sets now have their wells on the channel while they conduct, which lowers
-       the conducting set's Ron.
+     - Both gate sets have their wells on the channel while they conduct, and both are 300 um
+       wide, about 70 ohm at ss_cold.
      - suppression run at codes 0, 4 and 7 with the unselected mode seeded at 10 mV, every
        corner (make suppression, outside CI), with the loss ratio.
-     - See the suppression results below.
+     - Loss ratio at least 2.09 at every corner, and the selected mode wins at codes 4 and 7.
+       At code 0 neither mode starts. See below.
    * - 24
      - A dead window longer than a few us reads false edges.
      - major
@@ -283,17 +289,18 @@ ff_cold unless named otherwise.
        settles before the windows open.
      - push bench at tt, ss_cold and ss_hot, with both amplitudes and the drift of every
        window.
-     - residual_share 5.9, 6.0 and 3.9. The attempts are recorded in "Attempts on
-       push_residual". Open.
+     - residual_share 1.49, 2.97 and 1.91 (extracted core). The attempts are recorded in
+       "Attempts on push_residual". Open.
 
 Mode selection
 --------------
 ``make suppression`` runs the tank at codes 0, 4 and 7 in each mode with the unselected mode
-seeded (12 to 24 mV at en, on top of the 1 mV kick), and reports which mode wins and each
-mode's growth rate from 1 to 3 ns after en. The loss bench holds the passive tank (transformer,
-leads and mode gates) at common modes of 0.8 to 1.3 V and prints the worst ratio of the
-unselected mode's loss conductance to the selected mode's. Figures are from the schematic core
-as it stood before the tank MIMs were resized on the extraction.
+seeded at en (16 to 99 mV over the corners and codes, on top of the 1 mV kick), and reports
+which mode wins and each mode's growth rate from 1 to 3 ns after en. The loss bench holds the
+passive tank (transformer, leads and mode gates) at common modes of 0.8 to 1.3 V and prints the
+worst ratio of the unselected mode's loss conductance to the selected mode's. Figures are from
+the extracted core with the 300 um gate sets, from the suppression and loss benches at each
+corner (the runs that ``make suppression`` makes).
 
 .. list-table::
    :header-rows: 1
@@ -314,34 +321,47 @@ as it stood before the tank MIMs were resized on the extraction.
      - selected
      - selected
    * - growth selected / unselected, low mode, code 4
-     - 0.75 / -2.00
-     - 0.88 / -1.55
-     - 0.61 / -1.03
-     - 1.04 / -3.01
+     - 0.46 / -1.15
+     - 0.55 / -3.91
+     - 0.30 / -2.58
+     - 0.73 / -0.11
    * - growth selected / unselected, high mode, code 4
-     - 0.54 / -1.80
-     - 0.52 / -1.21
-     - 0.23 / -0.65
-     - 1.05 / -2.88
+     - 0.21 / -1.46
+     - 0.19 / -3.50
+     - -0.10 / -2.14
+     - 0.69 / -1.74
+   * - growth selected / unselected, low mode, code 7
+     - 0.69 / -1.41
+     - 0.80 / -4.52
+     - 0.52 / -2.87
+     - 1.06 / 0.25
    * - growth selected / unselected, high mode, code 7
-     - 0.83 / -1.75
-     - 0.82 / -1.51
-     - 0.46 / -0.48
-     - 1.49 / -2.18
+     - 0.44 / -1.76
+     - 0.44 / -4.39
+     - 0.11 / -2.36
+     - 1.02 / -1.12
    * - loss ratio, low mode selected
-     - 3.55
-     - 1.94
-     - 2.94
-     - 4.40
+     - 7.34
+     - 3.33
+     - 5.46
+     - 9.26
    * - loss ratio, high mode selected
-     - 2.50
-     - 1.21
-     - 1.72
-     - 3.61
+     - 5.34
+     - 2.09
+     - 3.34
+     - 7.75
 
-At code 0 (1 mA a cell) neither mode starts at any corner: the damping that keeps the low mode
-off the rails at mid code leaves too little gain at the lowest code. The loss ratio misses 2 at
-the slow corners because the gate sets' Ron is 97 to 197 ohm there. Both stay open.
+The loss ratio is now at least 2.09 at every corner, where the 120 um gate sets gave 1.21 at
+ss_cold. At ss_hot the selected high mode grows slowly over the first 3 ns at code 4, while the
+tails and the bias still come up, and wins later. At ff_cold and code 7 the unselected high mode
+grows at 0.25/ns over the first 3 ns, a quarter of the selected low mode's rate, and loses.
+
+At code 0 (1 mA a cell) neither mode starts at any corner. From the growth rates at codes 0, 4
+and 7 the high mode needs roughly 1.8 mA a cell to start (an interpolation, not a run), because
+of the coils' own loss at a Q of 8, and the low mode is damped to about the same loss so that
+its swing is set by the tail current. Starting at code 0 would need about twice the cells'
+transconductance per mA, which the pair devices, already near weak inversion there, do not
+have. This stays open as a limit of the tank at the lowest code.
 
 Crossed corners
 ---------------
@@ -363,39 +383,46 @@ configuration, so the locked corners stay as they are.
      - 2.998 mA, 0.45 %
      - 2.991 mA, 0.47 %
    * - gm_ac: capacitance beside the MIM, low and high
-     - 0.34, 0.37 pF
-     - 0.35, 0.37 pF
-     - 0.35, 0.37 pF
+     - 0.32, 0.36 pF
+     - 0.33, 0.36 pF
+     - 0.33, 0.36 pF
    * - gates: channel Ron, worst over 0.6 to 1.1 V
-     - 197 ohm
-     - 64 ohm
-     - 17 ohm
+     - 72 ohm
+     - 24 ohm
+     - 6 ohm
    * - divider: dead edges in 20 us, divide ratios
      - 0, 32 and 32
      - 0, 32 and 32
      - 0, 32 and 32
    * - tank: ratio
-     - 0.50888
-     - 0.50832
-     - 0.51023
+     - 0.50952
+     - 0.50898
+     - 0.51102
    * - tank: start-up low, high
-     - 9.2, 9.3 ns
-     - 13.3, 22.4 ns
-     - 8.4, 11.9 ns
+     - 11.4, 12.1 ns
+     - 16.3, 32.8 ns
+     - 8.9, 13.8 ns
    * - tank: gate-well forward bias, low mode
-     - 308 mV
-     - 357 mV
-     - 431 mV
+     - 290 mV
+     - 348 mV
+     - 426 mV
 
 The first pass, on the schematic core, found the divider free-running with a dead input at
 ff_hot_lv (3268 fout edges in 20 us): the first CML stage settled into a small ring oscillation
 around its symmetric point, because its track pairs' loop gain beat its hold pairs'. The track
 pairs are now narrower and the hold pairs wider, the clock offset is a little larger, and the
 own row divider_dead_hot holds the case at tt's process with vdiv at 1.62 V and 70 C. Two misses
-are left and listed as open: the gate-well forward bias at ff_cold_rchigh, 431 mV against
+are left and listed as open: the gate-well forward bias at ff_cold_rchigh, 426 mV against
 400 mV, and the first stage at ff, 70 C and 1.62 V with low resistors, which still free-runs
-with a dead input (89 fout edges in 600 ns of a cut-down run). Every other row of these benches holds at the three crossings, and the ratio
-stays within 0.23 % of its typical value.
+with a dead input (89 fout edges in 600 ns of a cut-down run). Every other row of these benches
+holds at the three crossings, and the ratio stays within 0.26 % of its typical value.
+
+The bias, gm_ac, gates and tank rows of the table were run again on the core with the 300 um
+gate sets and the filtered well bias; the divider's cells did not change and its row is from
+the first pass. By an estimate from the sense network's currents, not a run, the off set's well
+currents pull the common-mode sense about 90 mV below the tank's common mode at ff_cold_rchigh,
+and the conducting set's n-well follows it. That would put the 426 mV on the PMOS side, and a
+sense that no off set draws on would bring it to about 340 mV.
 
 Run times at tt
 ---------------

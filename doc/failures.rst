@@ -241,3 +241,33 @@ tone started, while the chain's delay was still settling by about 40 ps. At ff w
 high a fout edge sat 11 ps before an input edge, the drift carried it across, and the bench read
 32.06 although no cycle was lost. The count now starts after 60 ns, over 16 fout periods as
 before.
+
+Gate-line kick passed on by the well-bias sinks
+-----------------------------------------------
+The bias nodes took 44 to 64 ns after en to come within 1 mV, and neither a stiffer vgn replica,
+a smaller vgn cap, lower gate resistors nor a lower vbp resistor moved that figure. The cause
+was the tail mirror's gate line. As the tank starts, the tail node rises by about 0.25 V and the
+tail units' Cgd kicks the gate line by about 10 mV. The well_bias sinks run in weak inversion
+from that line, so their current moved by about 20 % and vbp and vgn followed. The sinks now
+take the gate line through a 1 Mohm poly resistor and a MIM, about 3 us, and the bias settles
+in 22 to 36 ns. A 150 ns filter was tried first. It integrated the kick and released it over
+its own time constant, which left vbp and vgn about 1 mV off for 150 ns and raised the
+low-mode drift to 6.7 ppm, so the filter must be much slower than any run.
+
+Unselected mode kept alive by the gate channel at ss_cold
+---------------------------------------------------------
+With 120 um gate devices the loss ratio was 1.21 with the high mode selected at ss_cold, where
+the channel reads 197 ohm. The damping cannot fix this. It loads the low mode in both modes, so
+more damping raises one ratio and lowers the other, and both reach 2 only when the conducting
+set's conductance is at least the high mode's own tank loss. The gate devices are now 300 um,
+70 ohm at ss_cold, and the worst ratio is 2.09. Trading some of that margin for more damping
+(139 ohm instead of 196) was tried and dropped, because the ratio then moved 0.43 % over the
+corners instead of 0.07 %.
+
+Wider gate sets slowed their wells
+----------------------------------
+With the 300 um gate sets the conducting set's wells, each fed from the common-mode sense
+through 21 kohm, came within 1 mV of the common mode only about 75 ns after en. The frequency
+then drifted by 5.6 and 7.6 ppm over the window at ss_cold, over the 5 ppm rows. The well
+resistors are now 10 kohm and the sense resistors 5 kohm a node, which keeps the sense error
+that the off set's well currents cause where it was, and the drift is back under 5 ppm.

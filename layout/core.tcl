@@ -193,10 +193,11 @@ proc mim {name w l x y} {
         strip [list [expr {$cx + $hw + 0.43}] [expr {$cy - $hl - 0.14}] [expr {$cx + $hw + 0.91}] [expr {$cy + $hl + 0.14}]]]
 }
 
-# Poly resistor, drawn upright; its ends are metal 1 pads at the north and south
-proc poly_res {kind name w l x y} {
-    if {$kind eq "high"} {
-        new_device res_high_po_[string map {. p} [format %.2f $w]] $name l $l
+# Poly resistor, drawn upright with metal 1 pads at its north and south ends, or with axis x
+# lying with the pads at its west and east ends. The high and xhigh kinds share one pad geometry.
+proc poly_res {kind name w l x y {axis y}} {
+    if {$kind in {high xhigh}} {
+        new_device res_${kind}_po_[string map {. p} [format %.2f $w]] $name l $l
         set pad_x [expr {$w / 2.0 - 0.05}]
         set pad_in -0.055
         set pad_out 2.05
@@ -206,10 +207,20 @@ proc poly_res {kind name w l x y} {
         set pad_in 0.055
         set pad_out 2.1
     }
+    if {$axis eq "x"} {
+        select cell $name
+        rotate 90
+        select clear
+    }
     lassign [place $name $x $y] x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     set hl [expr {$l / 2.0}]
+    if {$axis eq "x"} {
+        return [dict create box [list $x1 $y1 $x2 $y2] cx $cx cy $cy \
+            west [list [expr {$cx - $hl - $pad_out}] [expr {$cy - $pad_x}] [expr {$cx - $hl - $pad_in}] [expr {$cy + $pad_x}]] \
+            east [list [expr {$cx + $hl + $pad_in}] [expr {$cy - $pad_x}] [expr {$cx + $hl + $pad_out}] [expr {$cy + $pad_x}]]]
+    }
     return [dict create box [list $x1 $y1 $x2 $y2] cx $cx cy $cy \
         north [list [expr {$cx - $pad_x}] [expr {$cy + $hl + $pad_in}] [expr {$cx + $pad_x}] [expr {$cy + $hl + $pad_out}]] \
         south [list [expr {$cx - $pad_x}] [expr {$cy - $hl - $pad_out}] [expr {$cx + $pad_x}] [expr {$cy - $hl - $pad_in}]]]
@@ -240,7 +251,7 @@ proc track {layer y x1 x2 {width 0.4}} {
 proc hook {device terminal y {layer m2} {dx 0}} {
     set rect [dict get $device $terminal]
     set level [expr {$layer eq "m4" ? 4 : 2}]
-    if {$terminal in {gate body north south}} {
+    if {$terminal in {gate body north south west east}} {
         set x [mid $rect x]
         wire m1 0.3 $x [mid $rect y] $x $y
         stack 1 $level $x $y
@@ -353,8 +364,8 @@ proc gm_cell {} {
     set nmos_nf 20
     set couple_w 22
     set couple_l 22
-    set bias_l 4
-    set tank_w 30
+    set bias_l 2
+    set tank_w 27
     set tank_l 22
     # 32 x 32 um is over the generator's 30 um limit, so the tail cap is four quarter units
     set tail_w 16
@@ -586,6 +597,20 @@ proc gm_cell {} {
     return $ports
 }
 
+# One gate set: the NMOS pair, the channel of its four tank busses, the PMOS pair over it and
+# the deep n-well around them. Returns the NMOS, the PMOS, the busses and the top edge.
+proc gate_set {set x y size busses} {
+    set nmos [mos_row $x $y 3.0 [lmap unit {1 2} {list x${set}n$unit nfet {*}$size}]]
+    set n_top [top_of $nmos]
+    set ys {}
+    foreach net $busses offset {1.6 3.2 4.8 6.4} {
+        dict set ys $net [expr {$n_top + $offset}]
+    }
+    set pmos [mos_row $x [expr {$n_top + 8.0}] 3.0 [lmap unit {1 2} {list x${set}p$unit pfet {*}$size}]]
+    deep_well $pmos $nmos
+    return [list $nmos $pmos $ys [top_of $pmos]]
+}
+
 # Mode gates: both transmission-gate sets with their switched wells, drivers and resistors
 #
 # Drawn about the core's axis (x = 0). The low set sits above the high set, each in its own
@@ -594,7 +619,7 @@ proc gm_cell {} {
 # each set and the resistor row take them from metal 4 busses. Control and well nets run on
 # metal 2 tracks to metal 3 spines at both sides.
 proc mode_gates {} {
-    set gate_w 120
+    set gate_w 300
     set gate_l 0.15
     set gate_nf 24
     set pull_up {
@@ -608,8 +633,8 @@ proc mode_gates {} {
     # the damping resistors are drawn as two halves in series
     set damping_w 4
     set damping_l 16
-    set sense_l 10.5
-    set well_l 21
+    set sense_l 5.25
+    set well_l 10
 
     load mode_gates -quiet
 
@@ -729,24 +754,11 @@ proc mode_gates {} {
     dict lappend taps vdd [dict get $y_c2 vdd]
 
     # the two sets
-    set x_left [expr {-($gate_nf * 0.48 + 1.67) - 1.5}]
-    set x_right 1.5
-    set y_hn [expr {$s1_top + 8.5}]
-    set high_n [mos_row $x_left $y_hn 3.0 [list [list xhn1 nfet $gate_w $gate_l $gate_nf] [list xhn2 nfet $gate_w $gate_l $gate_nf]]]
-    set hn_top [top_of $high_n]
-    set bus_high [dict create sp [expr {$hn_top + 1.6}] pp [expr {$hn_top + 3.2}] sn [expr {$hn_top + 4.8}] pn [expr {$hn_top + 6.4}]]
-    set high_p [mos_row $x_left [expr {$hn_top + 8.0}] 3.0 [list [list xhp1 pfet $gate_w $gate_l $gate_nf] [list xhp2 pfet $gate_w $gate_l $gate_nf]]]
-    set hp_top [top_of $high_p]
-    deep_well $high_p $high_n
+    set gate [list $gate_w $gate_l $gate_nf]
+    set x_left [expr {-[mos_width $gate_l $gate_nf] - 1.5}]
+    lassign [gate_set h $x_left [expr {$s1_top + 8.5}] $gate {sp pp sn pn}] high_n high_p bus_high hp_top
     set y_mid [dict create bph [expr {$hp_top + 1.0}] mbb [expr {$hp_top + 2.0}] bnl [expr {$hp_top + 3.0}]]
-
-    set y_ln [expr {$hp_top + 9.8}]
-    set low_n [mos_row $x_left $y_ln 3.0 [list [list xln1 nfet $gate_w $gate_l $gate_nf] [list xln2 nfet $gate_w $gate_l $gate_nf]]]
-    set ln_top [top_of $low_n]
-    set bus_low [dict create pp [expr {$ln_top + 1.6}] pn [expr {$ln_top + 3.2}] sp [expr {$ln_top + 4.8}] sn [expr {$ln_top + 6.4}]]
-    set low_p [mos_row $x_left [expr {$ln_top + 8.0}] 3.0 [list [list xlp1 pfet $gate_w $gate_l $gate_nf] [list xlp2 pfet $gate_w $gate_l $gate_nf]]]
-    set lp_top [top_of $low_p]
-    deep_well $low_p $low_n
+    lassign [gate_set l $x_left [expr {$hp_top + 9.8}] $gate {pp pn sp sn}] low_n low_p bus_low lp_top
     set y_top [dict create mf [expr {$lp_top + 1.0}] bpl [expr {$lp_top + 2.0}]]
 
     # channels: drains to the primary busses, sources to the secondary ones
@@ -841,13 +853,13 @@ proc run_to {y x0 xs} {
 
 # Well bias: vbp and the NMOS gate bias vgn from the gate line
 #
-# Rows from the bottom: the cascoded NMOS sinks with the replica's resistor, the PMOS master
-# and vgn source with vbp's resistor and the vgn replica in its own isolated p-well, then the
-# MIMs. Every net reaches a metal 3 spine at the west side, and the spines run up to the
-# north edge as the ports.
+# Rows from the bottom: the gate-line filter resistor, the cascoded NMOS sinks on the filtered
+# line nbf with the replica's resistor, the PMOS master and vgn source with vbp's resistor and
+# the vgn replica in its own isolated p-well, then the MIMs. Every net reaches a metal 3 spine
+# at the west side, and the spines run up to the north edge as the ports.
 proc well_bias {} {
     set sinks {
-        {xmm nfet 57.6 1 6} {xmmc nfet 57.6 0.5 6} {xmp nfet 128 1 16} {xmpc nfet 128 0.5 16}
+        {xmm nfet 57.6 1 6} {xmmc nfet 57.6 0.5 6} {xmp nfet 256 1 32} {xmpc nfet 256 0.5 32}
     }
     # 20 um fingers, since the schematic's 30 um ones would leave p-diffusion over 15 um from
     # an n-tap (LU.3)
@@ -855,25 +867,32 @@ proc well_bias {} {
         {xpm pfet 360 1 18} {xpg pfet 1440 1 72}
     }
     set replica {xrep nfet 24 0.15 4}
-    set vbp_res {1.41 2.9}
-    set replica_res {2.85 2.2}
+    set vbp_res {2.85 2.9}
+    set replica_res {2.85 1.1}
+    set filter_res {0.35 175}
     set vbp_cap 30
     # 40 x 40 um is over the generator's limit, so the vgn cap is four quarter units
     set vgn_cap 20
+    set filter_cap 20
 
     load well_bias -quiet
     set x 1.0
-    foreach net {vdd vss vbp vgn pm xg nbias vcn} {
+    foreach net {vdd vss vbp vgn pm xg nbias vcn nbf} {
         set spine($net) -$x
         set taps($net) {}
         set x [expr {$x + 1.0}]
     }
 
+    # The filter resistor is one straight device along the south edge, so at 175 um it runs
+    # about 30 um past the block's east side, under the tail mirror's port columns.
+    set xrf [poly_res xhigh xrf {*}$filter_res 1.0 0.5 x]
+    set y_c0 [channel [edge [dict get $xrf box] n] {vss nbias nbf vcn}]
+
     # NMOS row with the replica's resistor to vss
-    set y_c0 {vss 0.5 nbias 1.5 vcn 2.5}
-    set row [mos_row 1.0 3.5 2.0 $sinks]
+    set y_n [expr {[dict get $y_c0 vcn] + 1.0}]
+    set row [mos_row 1.0 $y_n 2.0 $sinks]
     lassign $row xmm xmmc xmp xmpc
-    set xrg [poly_res high xrg {*}$replica_res [expr {[right_of $row] + 2.0}] 3.5]
+    set xrg [poly_res high xrg {*}$replica_res [expr {[right_of $row] + 2.0}] $y_n]
     set n_top [expr {max([top_of $row], [edge [dict get $xrg box] n])}]
     set y_c1 [channel $n_top {mms mps pm_n vbp_n xg_n pm vbp xg vgn}]
 
@@ -888,18 +907,19 @@ proc well_bias {} {
     lassign $replica name kind w l nf
     set xrep [mos $kind $name $w $l $nf [expr {[right_of $row_p] + 2.5}] [expr {$y_p + 7.0}]]
     deep_well {} [list $xrep]
-    set y_c3 [channel $p_top {vdd vbp vss vgn}]
+    set y_c3 [channel $p_top {vdd vbp vss vgn nbf}]
 
     # caps
-    set y_caps [expr {[dict get $y_c3 vgn] + 3.0}]
+    set y_caps [expr {[dict get $y_c3 nbf] + 3.0}]
     set caps [list [mim xcp $vbp_cap $vbp_cap 1.0 $y_caps]]
     foreach unit {0 1 2 3} {
         lappend caps [mim xcg$unit $vgn_cap $vgn_cap [expr {[edge [dict get [lindex $caps end] box] e] + 1.5}] $y_caps]
     }
+    lappend caps [mim xcf $filter_cap $filter_cap [expr {[edge [dict get [lindex $caps end] box] e] + 1.5}] $y_caps]
     set caps_top [top_of $caps]
 
     # NMOS row hooks
-    foreach {device gate drain source} [list $xmm nbias mms vss $xmmc vcn pm_n mms $xmp nbias mps vss $xmpc vcn vbp_n mps] {
+    foreach {device gate drain source} [list $xmm nbf mms vss $xmmc vcn pm_n mms $xmp nbf mps vss $xmpc vcn vbp_n mps] {
         lappend c0($gate) [hook $device gate [dict get $y_c0 $gate]]
         lappend c0(vss) [hook $device body [dict get $y_c0 vss]]
         if {$source eq "vss"} {
@@ -912,6 +932,8 @@ proc well_bias {} {
     }
     lappend c1(xg_n) [hook $xrg north [dict get $y_c1 xg_n]]
     lappend c0(vss) [hook $xrg south [dict get $y_c0 vss]]
+    lappend c0(nbias) [hook $xrf west [dict get $y_c0 nbias]]
+    lappend c0(nbf) [hook $xrf east [dict get $y_c0 nbf]]
 
     # PMOS row hooks
     foreach {device drain} [list $xpm pm $xpg vgn] {
@@ -928,7 +950,7 @@ proc well_bias {} {
     lappend c1(xg) [hook $xrep body [dict get $y_c1 xg]]
 
     # cap hooks
-    foreach cap $caps {top bottom} {vdd vbp vgn vss vgn vss vgn vss vgn vss} {
+    foreach cap $caps {top bottom} {vdd vbp vgn vss vgn vss vgn vss vgn vss nbf vss} {
         lappend c3($top) [hook_plate $cap top [dict get $y_c3 $top] m2 -7.0]
         lappend c3($bottom) [hook_plate $cap bottom [dict get $y_c3 $bottom] m2 7.0]
     }
@@ -953,7 +975,7 @@ proc well_bias {} {
     set north [expr {$caps_top + 1.0}]
     foreach net [array names spine] {
         set low [::tcl::mathfunc::min {*}$taps($net)]
-        set high [expr {$net in {pm xg} ? [::tcl::mathfunc::max {*}$taps($net)] : $north}]
+        set high [expr {$net in {pm xg nbf} ? [::tcl::mathfunc::max {*}$taps($net)] : $north}]
         wire m3 0.4 $spine($net) $low $spine($net) $high
     }
     set ports {}

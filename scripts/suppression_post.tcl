@@ -13,32 +13,76 @@ namespace eval suppression {
     variable seed_window {0.2e-9 1.2e-9}
 }
 
-# Low and high projections of the four tank nodes
-proc suppression::projections {data} {
+# Mean of a projection from index first to the end, over whole cycles where it still rings
+proc suppression::offset {times values first} {
+    set tail_values [lrange $values $first end]
+    set mean [expr {[tcl::mathop::+ {*}$tail_values] / [llength $tail_values]}]
+    set rises [wave::crossings $times $values -level $mean -from [lindex $times $first]]
+    if {[llength $rises] < 2} {
+        return $mean
+    }
+    # trapezoid mean of the piecewise-linear record between the first and last rise
+    set from [lindex $rises 0]
+    set to [lindex $rises end]
+    set area 0.0
+    set t0 [lindex $times 0]
+    set y0 [lindex $values 0]
+    foreach t [lrange $times 1 end] y [lrange $values 1 end] {
+        set left [expr {max($t0, $from)}]
+        set right [expr {min($t, $to)}]
+        if {$right > $left} {
+            set slope [expr {($y - $y0) / ($t - $t0)}]
+            set y_left [expr {$y0 + $slope * ($left - $t0)}]
+            set y_right [expr {$y0 + $slope * ($right - $t0)}]
+            set area [expr {$area + 0.5 * ($y_left + $y_right) * ($right - $left)}]
+        }
+        set t0 $t
+        set y0 $y
+    }
+    expr {$area / ($to - $from)}
+}
+
+# Low and high projections of the four tank nodes, each less its mean over the last part of
+# the record
+# The two drawn cells differ slightly, so a projection carries a DC offset of its own, and a mode
+# that rings down below it would stop crossing zero.
+proc suppression::projections {times data} {
+    variable tail
     foreach name {pp pn sp sn} {
         set $name [wave::column $data $name]
     }
-    set low [lmap a $pp b $pn c $sp d $sn {expr {($a - $b) + ($c - $d)}}]
-    set high [lmap a $pp b $pn c $sp d $sn {expr {($a - $b) - ($c - $d)}}]
-    dict create low $low high $high
+    set first [wave::index_at $times [expr {[lindex $times end] - $tail}]]
+    set result {}
+    foreach pattern {low high} sign {1 -1} {
+        set values [lmap a $pp b $pn c $sp d $sn {expr {($a - $b) + $sign * ($c - $d)}}]
+        set offset [suppression::offset $times $values $first]
+        dict set result $pattern [lmap value $values {expr {$value - $offset}}]
+    }
+    return $result
 }
 
-# Exponential rate (1/s) and starting envelope of one ringing component over a window
-proc suppression::growth {times values from to} {
+# Exponential rate (1/s) and starting envelope of one ringing component over a window, at the
+# angular frequency given or else the one of its zero crossings there
+proc suppression::growth {times values from to {omega {}}} {
     lassign [wave::Window $times $from $to] first last
     if {$last - $first < 16} {
         error [format "growth: %d samples from %.3f to %.3f ns, at least 16 needed" \
             [expr {$last - $first}] [expr {1e9 * $from}] [expr {1e9 * $to}]]
     }
 
-    # angular frequency from the half periods inside the window
-    set zeros [wave::crossings $times $values -edge both -from $from -to $to]
-    if {[llength $zeros] < 2} {
-        error [format "growth: %d zero crossings from %.3f to %.3f ns, no half period" \
-            [llength $zeros] [expr {1e9 * $from}] [expr {1e9 * $to}]]
+    # Angular frequency from the half periods inside the window. A component that crosses zero
+    # less than twice there no longer rings (the conducting gate set can overdamp the unselected
+    # mode), and is taken as one half period long. The fit below is exact at any frequency for a
+    # pure exponential.
+    if {$omega eq ""} {
+        set zeros [wave::crossings $times $values -edge both -from $from -to $to]
+        if {[llength $zeros] < 2} {
+            set half [expr {$to - $from}]
+        } else {
+            set half [expr {([lindex $zeros end] - [lindex $zeros 0]) / ([llength $zeros] - 1)}]
+        }
+        set omega [expr {acos(-1) / $half}]
     }
-    set half [expr {([lindex $zeros end] - [lindex $zeros 0]) / ([llength $zeros] - 1)}]
-    set omega [expr {acos(-1) / $half}]
 
     # slope and trapezoid weight of every sample
     set count [llength $times]
@@ -135,13 +179,16 @@ foreach code $codes {
         if {[catch {
             set data [wave::read_data [file join $folder supp_$run.dat]]
             set times [wave::column $data time]
-            set patterns [suppression::projections $data]
+            set patterns [suppression::projections $times $data]
             set result [suppression::winner $times [wave::column $data pp] [wave::column $data pn]]
             set rising [suppression::growth $times [dict get $patterns $selected] $from $to]
             set falling [suppression::growth $times [dict get $patterns $unselected] $from $to]
             lassign $suppression::seed_window seed_from seed_to
+            # A heavily damped unselected mode may cross zero only once in the seed window, so
+            # the seed fit takes its ringing frequency from the longer fit window.
             set early [suppression::growth $times [dict get $patterns $unselected] \
-                [expr {$en_time + $seed_from}] [expr {$en_time + $seed_to}]]
+                [expr {$en_time + $seed_from}] [expr {$en_time + $seed_to}] \
+                [expr {2.0 * acos(-1) * [dict get $falling frequency]}]]
         } message]} {
             lappend problems "$run: $message"
             continue

@@ -53,13 +53,47 @@ room at the bottom of the swing, and the damping went to 196 ohm.
   pushing_ppm 214, 739 and 448, residual_ppm 281, 1300 and 433, residual_share 5.24, 7.04 and
   3.87 at tt, ss_cold and ss_hot. This is the best figure so far.
 
+Attempt 4: headroom, a filtered bias and wider gate sets
+--------------------------------------------------------
+The tails were lowered by about 70 mV (vgn's replica resistor from 390 to 200 ohm), the well
+bias was fed from a filtered copy of the gate line so that it settles with the tank, and the
+gate sets went from 120 to 300 um so that the unselected mode's loss is at least twice the
+selected one's at ss_cold. The least NMOS Vds in the low mode at ss_cold rose from 112 to
+173 mV.
+
+- Push bench on the schematic: pushing_ppm 1106, 1634 and 491, residual_ppm 399, 1235 and
+  280, residual_share 1.45, 3.02 and 2.28 at tt, ss_cold and ss_hot.
+- Push bench on the extracted core, every window within 4.6 ppm of drift: pushing_ppm 995,
+  1626 and 474, residual_ppm 370, 1205 and 226, residual_share 1.49, 2.97 and 1.91. This is
+  the best figure so far.
+- The share fell mainly because both modes now rise together toward 1.62 V (at ss_cold f_low
+  +1626 ppm and f_high +2834 ppm), which raises the allowance. The residual itself moved from
+  281, 1300 and 433 ppm to 370, 1205 and 226 ppm.
+- Probe, schematic, gate sets with 450 um NMOS and 150 um PMOS instead of 300 and 300: the
+  common pushing changed sign (f_low -465 ppm at 1.62 V at ss_cold), so the conducting set's
+  PMOS, whose Vsg is the tank common mode and follows vdd, is what moves both modes together.
+  The residual did not improve (share 7.2 at ss_cold), and the loss ratio fell to 1.52 there,
+  so this was not kept.
+
+Probes on attempt 4, push bench at ss_cold on the schematic, one change each:
+
+- Tails about 35 mV lower again (replica resistor 100 ohm): residual_ppm 1077, share 2.32.
+- NMOS gate coupling caps from 22 x 22 to 16 x 16 um, so that the gates swing less and the tail
+  rises less: residual_ppm 1163, share 2.58.
+- Damping from 196 to 170 ohm: residual_ppm 978, share 2.07.
+- In all three the high mode moved by +2871 to +2966 ppm from 1.80 to 1.62 V (+2871 before),
+  while the low mode's move grew from +1634 to between +1801 and +1892 ppm, which is what
+  lowered the residual. None was kept, since none closes the row, the smaller coupling costs
+  start-up gain and more damping spreads the ratio over the corners.
+
 What is left
 ------------
-At 1.62 V the low mode still sits lower than the rebuilt value: at ss_cold its NMOS pair keeps
-only about 110 mV of Vds at the bottom of the swing, so the low mode is partly limited by the
-supply there. At tt the high mode has a shallow
-minimum near 1.80 V (+234 and +133 ppm at 1.62 and 1.98 V), whose cause was not found. The
-next steps are more headroom for the NMOS pair at 1.62 V (a lower tail node with wider tail
-units, or a wider PMOS pair for a higher common mode), and a run with the bias held ideal on
-the present circuit to split the supply's effect on the high mode from the bias's. The row
-stays pending; no out-of-reach record is asked for, since these steps have not been tried.
+At ss_cold the high mode still moves about 1200 ppm more than the low mode between 1.62 and
+1.80 V, while both amplitudes change by less than 3 % and the least Vds is 173 mV. The gate-set
+probe of attempt 4 moved both modes by about the same amount, and the probes above moved mainly
+the low mode, so the residual sits in a part of the high mode's frequency that follows vdd and
+that none of these changes reaches. One candidate is the phase of the cells themselves, which
+pulls a mode off its tank's resonance by about the phase over twice the loaded Q, so a phase
+that follows vdd pulls the high mode, at twice the frequency, about twice as far. The next step
+is a run with each cell's pair devices held at a supply-independent operating point (an ideal
+supply for the cells alone) to test this, before any change to the cells.

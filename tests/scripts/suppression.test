@@ -106,6 +106,36 @@ test suppression-4 {the other mode wins the high run} -body {
         [near [figure $result growth_sel_high_c4_per_ns] -0.5 0.015]
 } -result {0 1 0 1 1}
 
+test suppression-12 {a slow, heavily damped unselected mode with one crossing in the seed window} -body {
+    set folder [folder_with slow [list $low_rising $high_falling] \
+        [list [ringing $times 0.6e9 20e-3 -1.5e9 5e-9] $high_rising]]
+    set result [signals::run_post suppression_post.tcl $folder 5e-9 1e-9 3e-9 4]
+    file delete -force $folder
+    list [dict get $result status] [figure $result win_high_c4] \
+        [near [figure $result growth_unsel_high_c4_per_ns] -1.5 0.045] \
+        [near [figure $result seed_unsel_high_c4_mv] 10.0 0.5]
+} -result {0 1 1 1}
+
+test suppression-13 {a DC offset on the unselected projection, below which it rings down} -body {
+    set offset_falling [lmap v $high_falling {expr {$v + 2e-3}}]
+    set folder [folder_with offset [list $low_rising $offset_falling] [list $low_falling $high_rising]]
+    set result [signals::run_post suppression_post.tcl $folder 5e-9 1e-9 3e-9 4]
+    file delete -force $folder
+    list [dict get $result status] [figure $result win_low_c4] \
+        [near [figure $result growth_unsel_low_c4_per_ns] -2.5 0.075] \
+        [near [figure $result seed_unsel_low_c4_mv] 10.0 0.5]
+} -result {0 1 1 1}
+
+test suppression-14 {an overdamped unselected projection that never rings} -body {
+    set decay [lmap t $times {expr {$t < 5e-9 ? 0.0 : 20e-3 * exp(-3e9 * ($t - 5e-9))}}]
+    set folder [folder_with overdamped [list $low_rising $high_falling] [list $decay $high_rising]]
+    set result [signals::run_post suppression_post.tcl $folder 5e-9 1e-9 3e-9 4]
+    file delete -force $folder
+    list [dict get $result status] [figure $result win_high_c4] \
+        [near [figure $result growth_unsel_high_c4_per_ns] -3.0 0.09] \
+        [near [figure $result seed_unsel_high_c4_mv] 10.0 0.5]
+} -result {0 1 1 1}
+
 test suppression-5 {a dead tank has no winner} -body {
     set folder [folder_with dead [list $low_rising $high_falling] \
         [list $low_falling [ringing $times 2.42e9 1e-3 -0.4e9 5e-9]]]

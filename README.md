@@ -52,53 +52,54 @@ divider chain, its dummy and the output buffer are on vdiv. The transformer is a
 ## Results
 
 The core is drawn, and every figure below that includes it comes from its extracted netlist
-(capacitance only, fingers merged), unless it says schematic. The figures are from the
-`signoff run signoff/furtwin.toml` of `make check` on a clean clone, at the four corners of the
+(capacitance only, fingers merged), unless it says schematic. The figures are from single runs,
+`signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0`, at the four corners of the
 locked limits (tt; ss at 1.62 V and 0 C or 70 C; ff at 1.98 V and 0 C), with the bench named in
-the table. `signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0` repeats one of
-them, and `make typ` is the macro run at tt.
+the table. These are the decks, netlists and seeds that `signoff run` in `make check` uses, and
+`make typ` is the macro run at tt.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench | Limit |
 |---|---|---|---|---|---|---|
-| Ratio, core and first divider stages | 0.50947 | 0.50961 | 0.50937 | 0.50947 | tank | 0.49 to 0.52, within 0.5 % of tt |
-| f_low, f_high (GHz) | 1.2241, 2.4028 | 1.1691, 2.2942 | 1.1655, 2.2881 | 1.2894, 2.5309 | tank | divider input range |
-| Amplitude low, high (mV, differential peak) | 643, 497 | 679, 446 | 701, 402 | 569, 584 | tank | |
-| Start-up low, high (ns) | 10.1, 12.9 | 8.9, 13.5 | 11.0, 20.8 | 7.7, 7.5 | tank | 100 |
-| Frequency drift over the window, low, high (ppm) | 0.8, 0.8 | 0.5, 1.5 | 1.3, 3.2 | 0.6, 0.2 | tank | 5, own rows |
-| Least NMOS Vds in the low mode (mV) | 364 | 112 | 172 | 599 | tank | 150, own row |
-| Push residual share | 5.24 | 7.04 | 3.87 | | push | at most 1 |
-| Ripple spur low, high (dBc) | -80.4, -72.8 | -77.0, -70.0 | -75.3, -68.4 | -82.8, -75.6 | spur | -40 |
-| Cell current change over 1.62 to 1.98 V (%), schematic | 0.53 | 0.67 | 0.57 | 0.46 | bias | 1, own row |
-| High-mode phase noise at 1 MHz (dBc/Hz, Leeson estimate), schematic | -105.3 | -105.5 | -103.7 | -106.1 | noise | -115, stretch |
+| Ratio, core and first divider stages | 0.51028 | 0.51048 | 0.51032 | 0.51023 | tank | 0.49 to 0.52, within 0.5 % of tt |
+| f_low, f_high (GHz) | 1.2110, 2.3732 | 1.1644, 2.2810 | 1.1579, 2.2689 | 1.2711, 2.4912 | tank | divider input range |
+| Amplitude low, high (mV, differential peak) | 614, 444 | 673, 413 | 681, 351 | 543, 528 | tank | |
+| Start-up low, high (ns) | 11.9, 16.9 | 10.6, 17.1 | 13.7, 30.0 | 9.0, 9.2 | tank | 100 |
+| Frequency drift over the window, low, high (ppm) | 1.3, 1.3 | 1.7, 2.3 | 3.1, 4.5 | 0.8, 0.7 | tank | 5, own rows |
+| Least NMOS Vds in the low mode (mV) | 462 | 173 | 263 | 681 | tank | 150, own row |
+| Common mode low, high (mV) | 1134, 1096 | 887, 819 | 1009, 938 | 1296, 1293 | tank | |
+| Push residual share | 1.49 | 2.97 | 1.91 | | push | at most 1 |
+| Ripple spur low, high (dBc) | -79.5, -72.6 | -75.0, -69.4 | -73.5, -67.3 | -81.6, -74.8 | spur | -40 |
+| Cell current change over 1.62 to 1.98 V (%), schematic | 0.52 | 0.66 | 0.57 | 0.46 | bias | 1, own row |
+| High-mode phase noise at 1 MHz (dBc/Hz, Leeson estimate), schematic | -104.5 | -104.9 | -102.9 | -105.5 | noise | -115, stretch |
 
 The rows that the specification holds on the extracted core, beside the same benches on the
 schematic (`signoff sim signoff/furtwin.toml tank spur --schematic --corner CORNER`). The
-extraction adds about 0.4 pF a coil of wiring, so the schematic runs 5 % fast, with the tank
-MIMs sized for the extraction.
+extraction adds about 0.5 pF a coil of wiring, so the schematic runs about 7 % fast, with the
+tank MIMs sized for the extraction.
 
 | Figure | Netlist | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Ratio | schematic | 0.50958 | 0.50957 | 0.50915 | 0.50980 |
-| | extracted | 0.50947 | 0.50961 | 0.50937 | 0.50947 |
-| Start-up low, high (ns) | schematic | 8.0, 9.3 | 7.6, 10.0 | 9.3, 14.1 | 6.1, 5.8 |
-| | extracted | 10.1, 12.9 | 8.9, 13.5 | 11.0, 20.8 | 7.7, 7.5 |
-| Spur low, high (dBc) | schematic | -81.7, -73.6 | -75.9, -70.4 | -74.8, -69.2 | -82.6, -74.8 |
-| | extracted | -80.4, -72.8 | -77.0, -70.0 | -75.3, -68.4 | -82.8, -75.6 |
+| Ratio | schematic | 0.51014 | 0.51041 | 0.51008 | 0.51023 |
+| | extracted | 0.51028 | 0.51048 | 0.51032 | 0.51023 |
+| Start-up low, high (ns) | schematic | 9.6, 11.3 | 8.8, 12.0 | 11.3, 18.3 | 7.2, 6.7 |
+| | extracted | 11.9, 16.9 | 10.6, 17.1 | 13.7, 30.0 | 9.0, 9.2 |
+| Spur low, high (dBc) | schematic | -78.2, -69.7 | -73.2, -66.4 | -72.0, -65.3 | -81.1, -73.6 |
+| | extracted | -79.5, -72.6 | -75.0, -69.4 | -73.5, -67.3 | -81.6, -74.8 |
 
-The whole macro (macro bench, extracted core) gives a ratio of 0.5109 to 0.5112 over the corners,
-0.5110 at tt, with the ratio rebuilt from the counts at 0.500 to 0.529. The count error is 0.31
-to 0.88 counts, the divide ratios 31.9995 to 32.0001, and the power 19.9 and 20.0 mW at tt
-against the 30 mW limit (17.4 mW at the ss corners, 22.6 mW at ff_cold). Settling after a mode
-change takes 36 ns at tt and 39 and 47 ns at the ss corners; at ff_cold the bench gives no
-settling figure.
+The whole macro (macro bench, extracted core) gives a ratio of 0.5117 to 0.5121 over the corners,
+0.5119 at tt, with the ratio rebuilt from the counts at 0.514 to 0.529. The count error is 0.21
+to 0.86 counts, the divide ratios 31.999 to 32.000, and the power 20.5 and 20.7 mW at tt
+against the 30 mW limit (18.0 to 18.2 mW at the ss corners, 23.1 and 23.4 mW at ff_cold).
+Settling after a mode change takes 51 ns at tt, 65 and 57 ns at the ss corners and 317 ns at
+ff_cold, against the stretch goal of 200 ns.
 
-A 3 pH bead lowers the ratio by 606 ppm (bead bench, tt, extracted core, limit 565 to 685).
-Over ten fixed-seed mismatch samples at tt the core ratio spans 0.50939 to 0.50954, within
-0.02 % of its typical value (tank bench, extracted core), and over the corners it stays within
-0.03 % of it.
+A 3 pH bead lowers the ratio by 603 ppm (bead bench, tt, extracted core, limit 565 to 685).
+Over ten fixed-seed mismatch samples at tt the core ratio spans 0.51018 to 0.51034, within
+0.02 % of its typical value (tank bench, `--samples 10`, extracted core), and over the corners
+it stays within 0.04 % of it.
 
-The push residual is still four to seven times its allowance. The three attempts on it and what
-is left are recorded in "Attempts on push_residual". Open rows and parts are
+The push residual is still 1.5 to 3 times its allowance. The four attempts on it and what is
+left are recorded in "Attempts on push_residual". Open rows and parts are
 listed with their reasons in signoff/pending. The design review and the status of each finding
 are in "Design review", and the design failures met on the way are in "Design failures".
 
@@ -117,20 +118,29 @@ sits at the reference's Vds. The PMOS side cannot be cascoded at 1.62 V (a pfet_
 to 1.2 V of Vsg here), so the PMOS turn-around runs at L = 4 um. The cell current then moves by
 at most 0.7 % over 1.62 to 1.98 V (bias bench, every corner).
 
-The bias must also settle before any frequency is read. At en the tank common mode steps down
-and the gates' coupling caps push about 0.5 pC into vgn, so vgn comes from a 360 uA replica over
-390 ohm, and the n-well bias runs at 400 uA into 950 ohm. At tt every bias node is within 1 mV
-of its end value 46 ns after en (56 ns at ss_cold), so the tank and push benches open their
-measurement windows 80 ns after en, where the frequency drifts by at most 3.4 ppm.
+The bias must also settle before any frequency is read. As the tank starts, its tails rise by
+about 0.25 V and kick the tail mirror's gate line through the units' Cgd. The well_bias sinks
+run in weak inversion, so they take the gate line through a 1 Mohm, 3 us filter, which they see
+as still. vgn comes from a 360 uA replica over 200 ohm, and the n-well bias runs at 800 uA
+into 530 ohm. Every bias node is within 1 mV of its end value 28 to 48 ns after en (tank
+bench), and the tank and push benches open their measurement windows 80 ns after en, where the
+frequency drifts by at most 4.6 ppm. The filter's time constant is about 3 us, so after the
+supply and iref come up, en should wait about 20 us (seven time constants, an estimate that no
+bench runs).
 
 Two poly resistors of about 200 ohm sit where the high-mode gates sit (pp-sn, pn-sp). They carry
 no current in the high mode and cut the low mode's tank resistance to a third, so that its swing
-(about 640 mV differential peak at tt) is set by the tail current and stays clear of the rails.
+(about 610 mV differential peak at tt) is set by the tail current and stays clear of the rails.
+More damping would help mode selection but moves the ratio over the corners (0.43 % at 139 ohm
+against 0.07 % at 196 ohm, schematic).
 
 Both gate sets have their wells switched to the sensed tank common mode while they conduct, and
 to vss and vdd while they are off, so that each mode sees one set on and one off, alike in size
 and bias. The low mode's smaller swing keeps the conducting set's junctions under 400 mV of
-forward bias.
+forward bias. The sets are 300 um NMOS and 300 um PMOS, about 70 ohm at ss_cold, so that the
+unselected mode loses at least twice what the selected one does at every corner (loss ratio at
+least 2.09). The gates then take more than their 0.2 pF a coil budget, and the tank MIMs are
+1.2 pF each.
 
 The tail mirror switches binary-weighted groups at their drains, so its gate line does not move
 at en. A 261 uA master diode and small cancellation caps bring back the charge that the
@@ -186,17 +196,17 @@ the script prints each lead's resistance from its drawn squares: 0.0033 ohm. The
 
 | Figure | Value | Source |
 |---|---|---|
-| Core area | 260.5 x 514.4 um (0.134 mm2) | `make core-gds` |
+| Core area | 260.5 x 538.4 um (0.140 mm2) | `make core-gds` |
 | DRC, KLayout deck and Magic's full rules | 0 errors | `signoff run signoff/core.toml` |
 | LVS against cells/core.spice and its blocks | match | `signoff run signoff/core.toml` |
-| Core supply current at mid code, extracted | 7.97 to 8.07 mA over the corners | row core_supply, core_dc bench |
+| Core supply current at mid code, extracted | 8.22 to 8.38 mA over the corners | row core_supply, core_dc bench |
 
 core is the listed leaf in signoff/furtwin.toml with its layout, so the tank, bead, push, spur
 and macro benches simulate its extraction (capacitance only). Magic writes every finger as its
 own device, about 1,100 in all, which made a tank run ten times slower than the schematic, so
 `make core-netlist` merges each device's fingers into one instance with nf set
 (scripts/merge_fingers.tcl), and that netlist is what the benches simulate. The extraction adds
-about 0.4 pF a coil of wiring, and the tank MIMs are sized on it.
+about 0.5 pF a coil of wiring, and the tank MIMs are sized on it.
 
 The layout fault (tests/faults/layout_floating_pwell.patch) removes the via that ties a gm
 cell's NMOS p-tap ring to its tail, and core.toml's LVS catches it.
