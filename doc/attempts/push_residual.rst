@@ -86,14 +86,26 @@ Probes on attempt 4, push bench at ss_cold on the schematic, one change each:
   lowered the residual. None was kept, since none closes the row, the smaller coupling costs
   start-up gain and more damping spreads the ratio over the corners.
 
+Two diagnosis runs split the residual between the cells and the mode gates. They are push
+benches at ss_cold on the schematic, each with one block on an ideal 1.80 V supply that does not
+step with vdd, and they are not designs.
+
+- Gm cells and well_bias on the fixed supply, the mode gates and the tail mirror on vdd: f_low
+  +2573 ppm and f_high +3285 ppm at 1.62 V, residual_ppm 710, share 1.10. The gate sets move
+  both modes a long way, and the high mode about 700 ppm further.
+- Mode gates on the fixed supply, the cells on vdd: f_low -744 ppm and f_high +901 ppm at
+  1.62 V, residual_ppm 1647, share 4.86. The cells alone push the two modes apart.
+
 What is left
 ------------
 At ss_cold the high mode still moves about 1200 ppm more than the low mode between 1.62 and
-1.80 V, while both amplitudes change by less than 3 % and the least Vds is 173 mV. The gate-set
-probe of attempt 4 moved both modes by about the same amount, and the probes above moved mainly
-the low mode, so the residual sits in a part of the high mode's frequency that follows vdd and
-that none of these changes reaches. One candidate is the phase of the cells themselves, which
-pulls a mode off its tank's resonance by about the phase over twice the loaded Q, so a phase
-that follows vdd pulls the high mode, at twice the frequency, about twice as far. The next step
-is a run with each cell's pair devices held at a supply-independent operating point (an ideal
-supply for the cells alone) to test this, before any change to the cells.
+1.80 V, while both amplitudes change by less than 3 % and the least Vds is 173 mV. The
+diagnosis runs show two parts that do not cancel. The gm cells, whose common mode follows vdd,
+push the two modes in opposite directions, as the supply-following bias did before attempt 1,
+but now with the cell current held. The mode gates move both modes by over 2500 ppm and the
+high mode about 700 ppm further, because one half of a transmission gate always sees vdd: the
+NMOS gate sits at vdd and the PMOS gate at vss, so with the channel at the common mode, whichever
+way that moves, one half's drive follows the supply. The next steps are cells whose operating
+point does not follow vdd (a common-mode loop on the PMOS pair's well bias, for example) and
+gate drive levels taken from the common mode rather than the rails, so that neither half of a
+conducting set sees vdd.
