@@ -237,9 +237,9 @@ ff_cold unless named otherwise.
      - tank bench prints the drift over its window (own rows drift_low and drift_high, at
        most 5 ppm) and the bias settling time (bias_settle_*_ns); the push bench prints the
        drift of every window.
-     - Bias within 1 mV 28 to 48 ns after en (extracted core), against the 20 ns budget.
+     - Bias within 1 mV 24 to 48 ns after en (extracted core), against the 20 ns budget.
        The swing itself moves the bias as the tank starts, and the high mode reaches full swing
-       only about 25 ns after en at ss_hot, so the budget cannot be met while start-up takes
+       only about 30 ns after en at ss_hot, so the budget cannot be met while start-up takes
        that long. Drift at most 4.5 ppm at every corner. The 20 ns budget stays open.
    * - 22
      - The tank-lead estimate was 2.8 times too low.

@@ -63,7 +63,7 @@ selected one's at ss_cold. The least NMOS Vds in the low mode at ss_cold rose fr
 
 - Push bench on the schematic: pushing_ppm 1106, 1634 and 491, residual_ppm 399, 1235 and
   280, residual_share 1.45, 3.02 and 2.28 at tt, ss_cold and ss_hot.
-- Push bench on the extracted core, every window within 4.6 ppm of drift: pushing_ppm 995,
+- Push bench on the extracted core, every window within 4.5 ppm of drift: pushing_ppm 995,
   1626 and 474, residual_ppm 370, 1205 and 226, residual_share 1.49, 2.97 and 1.91. This is
   the best figure so far.
 - The share fell mainly because both modes now rise together toward 1.62 V (at ss_cold f_low

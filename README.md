@@ -122,9 +122,9 @@ The bias must also settle before any frequency is read. As the tank starts, its 
 about 0.25 V and kick the tail mirror's gate line through the units' Cgd. The well_bias sinks
 run in weak inversion, so they take the gate line through a 1 Mohm, 3 us filter, which they see
 as still. vgn comes from a 360 uA replica over 200 ohm, and the n-well bias runs at 800 uA
-into 530 ohm. Every bias node is within 1 mV of its end value 28 to 48 ns after en (tank
+into 530 ohm. Every bias node is within 1 mV of its end value 24 to 48 ns after en (tank
 bench), and the tank and push benches open their measurement windows 80 ns after en, where the
-frequency drifts by at most 4.6 ppm. The filter's time constant is about 3 us, so after the
+frequency drifts by at most 4.5 ppm. The filter's time constant is about 3 us, so after the
 supply and iref come up, en should wait about 20 us (seven time constants, an estimate that no
 bench runs).
 
