@@ -23,7 +23,7 @@ vtest p pa dc 0 ac 0.5
 vtest2 pa n dc 0 ac 0.5
 
 * the cell's tank MIM pair on its own, to split off the device capacitance
-* keep equal to xct1 and xct2 of gm_cell
+* keep equal to xct1 and xct2 of gm_cell, which bench_copies.test checks
 vmim q 0 dc 0 ac 1
 xmim1 q 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=22
 xmim2 q 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=22

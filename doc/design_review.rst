@@ -43,7 +43,8 @@ Findings on the plan
        suppression at codes 0, 4 and 7 with the unselected mode seeded.
      - Ron 21 ohm tt, 72 ohm ss_cold, 37 ohm ss_hot, 6 ohm ff_cold, over the 55 ohm budget at
        ss_cold, where 55 ohm would take about 400 um devices. The loss ratio, which the budget
-       serves, is at least 2.09 at every corner. At codes 4 and 7 the selected mode wins at
+       serves, is at least 2.09 at every corner (loss bench). The 300 um sets are over the
+       0.2 pF a coil capacitance budget (listed as open). At codes 4 and 7 the selected mode wins at
        every corner from a 16 to 99 mV seed of the other; at code 0 neither mode starts. Open.
    * - 3
      - A gm target of 2.5/Rp needs pairs of 1.2 to 1.5 pF a coil and pulls f_high to 2.14 GHz.

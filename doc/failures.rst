@@ -244,30 +244,46 @@ before.
 
 Gate-line kick passed on by the well-bias sinks
 -----------------------------------------------
-The bias nodes took 44 to 64 ns after en to come within 1 mV, and neither a stiffer vgn replica,
-a smaller vgn cap, lower gate resistors nor a lower vbp resistor moved that figure. The cause
-was the tail mirror's gate line. As the tank starts, the tail node rises by about 0.25 V and the
-tail units' Cgd kicks the gate line by about 10 mV. The well_bias sinks run in weak inversion
-from that line, so their current moved by about 20 % and vbp and vgn followed. The sinks now
-take the gate line through a 1 Mohm poly resistor and a MIM, about 3 us, and the bias settles
-in 22 to 36 ns. A 150 ns filter was tried first. It integrated the kick and released it over
-its own time constant, which left vbp and vgn about 1 mV off for 150 ns and raised the
-low-mode drift to 6.7 ppm, so the filter must be much slower than any run.
+The bias nodes took 44 to 64 ns after en to come within 1 mV (bias_settle_*_ns of the tank bench
+on the extracted core, every corner), and at ss_cold on the schematic neither a stiffer vgn
+replica, a smaller vgn cap, lower gate resistors nor a lower vbp resistor moved that figure. The
+cause was the tail mirror's gate line. As the tank starts, the tail node rises by about 0.25 V
+and the tail units' Cgd kicks the gate line by about 10 mV. The well_bias sinks run in weak
+inversion from that line, so their current moved by about 20 % and vbp and vgn followed. The
+sinks now take the gate line through a 1 Mohm poly resistor and a MIM, about 3 us, and the bias
+settles in 24 to 48 ns (tank bench, extracted core, every corner). A 150 ns filter was tried
+first. It integrated the kick and released it over its own time constant, which left vbp and
+vgn about 1 mV off for 150 ns and raised the low-mode drift to 6.7 ppm (tank bench, ss_cold,
+schematic), so the filter must be much slower than any run.
 
 Unselected mode kept alive by the gate channel at ss_cold
 ---------------------------------------------------------
 With 120 um gate devices the loss ratio was 1.21 with the high mode selected at ss_cold, where
-the channel reads 197 ohm. The damping cannot fix this. It loads the low mode in both modes, so
-more damping raises one ratio and lowers the other, and both reach 2 only when the conducting
-set's conductance is at least the high mode's own tank loss. The gate devices are now 300 um,
-70 ohm at ss_cold, and the worst ratio is 2.09. Trading some of that margin for more damping
-(139 ohm instead of 196) was tried and dropped, because the ratio then moved 0.43 % over the
-corners instead of 0.07 %.
+the channel reads 197 ohm (loss and gates benches, ss_cold). The damping cannot fix this. It
+loads the low mode in both modes, so more damping raises one ratio and lowers the other, and
+both reach 2 only when the conducting set's conductance is at least the high mode's own tank
+loss. The gate devices are now 300 um, 72 ohm at ss_cold, and the worst ratio is 2.09 (same
+benches, every corner). Trading some of that margin for more damping (139 ohm instead of 196)
+was tried and dropped, because the ratio then moved 0.43 % over the corners instead of 0.07 %
+(tank bench, schematic, every corner).
 
 Wider gate sets slowed their wells
 ----------------------------------
 With the 300 um gate sets the conducting set's wells, each fed from the common-mode sense
 through 21 kohm, came within 1 mV of the common mode only about 75 ns after en. The frequency
-then drifted by 5.6 and 7.6 ppm over the window at ss_cold, over the 5 ppm rows. The well
-resistors are now 10 kohm and the sense resistors 5 kohm a node, which keeps the sense error
-that the off set's well currents cause where it was, and the drift is back under 5 ppm.
+then drifted by 5.6 and 7.6 ppm over the window (tank bench, ss_cold, schematic), over the 5 ppm
+rows. The well resistors are now 10 kohm and the sense resistors 5 kohm a node, which keeps the
+sense error that the off set's well currents cause where it was, and the drift is back under
+5 ppm (1.7 and 2.3 ppm at ss_cold on the extracted core).
+
+Suppression fits lost the unselected mode
+-----------------------------------------
+With the 300 um gate sets the suppression post failed at tt, ss_hot and ff_cold (make
+suppression, extracted core). The conducting set now damps the unselected mode so hard that it
+crossed zero at most once in the fit windows, and at code 0 each projection carried a DC offset
+of a few mV from the small differences between the two drawn cells, below which the decaying
+mode stopped crossing zero. The post now takes each projection less its mean over the record's
+last 20 ns, fits a component that does not ring as a plain exponential, and takes the seed
+fit's frequency from the longer window. At ff_cold the 6 ohm channel also shorted most of the
+seed pulse, which left seeds of 4 to 11 mV, so the pulse is now 6 mA and every seed is 16 mV or
+more.

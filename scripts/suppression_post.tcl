@@ -13,33 +13,14 @@ namespace eval suppression {
     variable seed_window {0.2e-9 1.2e-9}
 }
 
-# Mean of a projection from index first to the end, over whole cycles where it still rings
-proc suppression::offset {times values first} {
-    set tail_values [lrange $values $first end]
-    set mean [expr {[tcl::mathop::+ {*}$tail_values] / [llength $tail_values]}]
-    set rises [wave::crossings $times $values -level $mean -from [lindex $times $first]]
+# Mean of a projection from time from to the end, over whole cycles where it still rings
+proc suppression::offset {times values from} {
+    set mean [wave::window_mean $times $values $from [lindex $times end]]
+    set rises [wave::crossings $times $values -level $mean -from $from]
     if {[llength $rises] < 2} {
         return $mean
     }
-    # trapezoid mean of the piecewise-linear record between the first and last rise
-    set from [lindex $rises 0]
-    set to [lindex $rises end]
-    set area 0.0
-    set t0 [lindex $times 0]
-    set y0 [lindex $values 0]
-    foreach t [lrange $times 1 end] y [lrange $values 1 end] {
-        set left [expr {max($t0, $from)}]
-        set right [expr {min($t, $to)}]
-        if {$right > $left} {
-            set slope [expr {($y - $y0) / ($t - $t0)}]
-            set y_left [expr {$y0 + $slope * ($left - $t0)}]
-            set y_right [expr {$y0 + $slope * ($right - $t0)}]
-            set area [expr {$area + 0.5 * ($y_left + $y_right) * ($right - $left)}]
-        }
-        set t0 $t
-        set y0 $y
-    }
-    expr {$area / ($to - $from)}
+    wave::window_mean $times $values [lindex $rises 0] [lindex $rises end]
 }
 
 # Low and high projections of the four tank nodes, each less its mean over the last part of
@@ -51,11 +32,11 @@ proc suppression::projections {times data} {
     foreach name {pp pn sp sn} {
         set $name [wave::column $data $name]
     }
-    set first [wave::index_at $times [expr {[lindex $times end] - $tail}]]
+    set from [expr {[lindex $times end] - $tail}]
     set result {}
     foreach pattern {low high} sign {1 -1} {
         set values [lmap a $pp b $pn c $sp d $sn {expr {($a - $b) + $sign * ($c - $d)}}]
-        set offset [suppression::offset $times $values $first]
+        set offset [suppression::offset $times $values $from]
         dict set result $pattern [lmap value $values {expr {$value - $offset}}]
     }
     return $result

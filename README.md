@@ -121,26 +121,27 @@ at most 0.7 % over 1.62 to 1.98 V (bias bench, every corner).
 The bias must also settle before any frequency is read. As the tank starts, its tails rise by
 about 0.25 V and kick the tail mirror's gate line through the units' Cgd. The well_bias sinks
 run in weak inversion, so they take the gate line through a 1 Mohm, 3 us filter, which they see
-as still. vgn comes from a 360 uA replica over 200 ohm, and the n-well bias runs at 800 uA
-into 530 ohm. Every bias node is within 1 mV of its end value 24 to 48 ns after en (tank
-bench), and the tank and push benches open their measurement windows 80 ns after en, where the
-frequency drifts by at most 4.5 ppm. The filter's time constant is about 3 us, so after the
-supply and iref come up, en should wait about 20 us (seven time constants, an estimate that no
-bench runs).
+as still. vgn comes from a 360 uA replica over 200 ohm, and the n-well bias runs at 800 uA into
+530 ohm. Every bias node is within 1 mV of its end value 24 to 48 ns after en (tank bench,
+extracted core, every corner), and the tank and push benches open their measurement windows 80
+ns after en, where the frequency drifts by at most 4.5 ppm. The filter's time constant is about
+3 us, so after the supply and iref come up, en should wait about 20 us (seven time constants, an
+estimate that no bench runs).
 
 Two poly resistors of about 200 ohm sit where the high-mode gates sit (pp-sn, pn-sp). They carry
 no current in the high mode and cut the low mode's tank resistance to a third, so that its swing
-(about 610 mV differential peak at tt) is set by the tail current and stays clear of the rails.
-More damping would help mode selection but moves the ratio over the corners (0.43 % at 139 ohm
-against 0.07 % at 196 ohm, schematic).
+(about 610 mV differential peak at tt, tank bench, extracted core) is set by the tail current
+and stays clear of the rails. More damping would help mode selection but moves the ratio over
+the corners (0.43 % at 139 ohm against 0.07 % at 196 ohm, tank bench on the schematic at every
+corner).
 
 Both gate sets have their wells switched to the sensed tank common mode while they conduct, and
 to vss and vdd while they are off, so that each mode sees one set on and one off, alike in size
 and bias. The low mode's smaller swing keeps the conducting set's junctions under 400 mV of
-forward bias. The sets are 300 um NMOS and 300 um PMOS, about 70 ohm at ss_cold, so that the
-unselected mode loses at least twice what the selected one does at every corner (loss ratio at
-least 2.09). The gates then take more than their 0.2 pF a coil budget, and the tank MIMs are
-1.2 pF each.
+forward bias. The sets are 300 um NMOS and 300 um PMOS, 72 ohm at ss_cold (gates bench), so that
+the unselected mode loses at least twice what the selected one does at every corner (loss ratio
+at least 2.09, loss bench). The gates then take more than their 0.2 pF a coil budget, and the
+tank MIMs are 1.2 pF each.
 
 The tail mirror switches binary-weighted groups at their drains, so its gate line does not move
 at en. A 261 uA master diode and small cancellation caps bring back the charge that the
