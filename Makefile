@@ -2,15 +2,16 @@
 
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
-VVP ?= vvp
 TCLSH ?= tclsh
 CONFIG := signoff/furtwin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-LOGIC := build/logic/sequencer_cosim.vvp build/logic/mode_sequencer_tb.vvp
+LOGIC := build/logic/sequencer_cosim.vvp build/logic/mode_sequencer_bench.vvp build/logic/mode_sequencer_reset.vvp
 IVFLAGS := -g2012 -Wall -Wno-timescale
+FOUT_MODEL := tests/rtl/fout_model.sv tests/rtl/fout_tt.svh
 
-.PHONY: all typ tank spur check tests review crossed suppression clean core core-gds core-netlist core-png
+.PHONY: all typ tank spur check tests review crossed suppression clean core core-gds core-netlist core-png \
+	logic logic-bench flow plots plot-bead datasheet-table model model-bead model-count
 
 all: $(LOGIC)
 
@@ -19,9 +20,22 @@ build/logic/sequencer_cosim.vvp: benches/sequencer_cosim.sv rtl/mode_sequencer.s
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s sequencer_cosim -o $@ $^
 
-build/logic/mode_sequencer_tb.vvp: tests/rtl/mode_sequencer_tb.sv rtl/mode_sequencer.sv
+build/logic/mode_sequencer_%.vvp: tests/rtl/mode_sequencer_%.sv $(FOUT_MODEL) rtl/mode_sequencer.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) $(IVFLAGS) -s mode_sequencer_tb -o $@ $^
+	$(IVERILOG) $(IVFLAGS) -I tests/rtl -s mode_sequencer_$* -o $@ $(filter %.sv,$^)
+
+# sequencer bench, reset test and stock flow, printing the figures that signoff judges
+logic-bench:
+	@mkdir -p build/logic
+	$(TCLSH) scripts/logic.tcl > build/logic/summary.txt || { cat build/logic/summary.txt; exit 1; }
+	@cat build/logic/summary.txt
+
+flow:
+	@mkdir -p build
+	$(TCLSH) scripts/flow.tcl > build/flow_summary.txt || { cat build/flow_summary.txt; exit 1; }
+	@cat build/flow_summary.txt
+
+logic: logic-bench flow
 
 # whole macro at typical, both modes
 typ: build/logic/sequencer_cosim.vvp
@@ -94,12 +108,75 @@ suppression:
 			build/suppression_loss_$(corner)/spec/loss/$(corner)/run.log) > build/suppression.txt
 	@cat build/suppression.txt
 
+# datasheet curves from a signoff run's spec folder
+# The en time, the spur window and the ten samples are those of the tank and spur benches in
+# signoff/furtwin.toml. The extraction checks the en time and the window against the figures that
+# those benches printed, so a change there fails here rather than shifting a curve.
+GNUPLOT ?= gnuplot
+RUN ?= build/signoff/furtwin/spec
+OUT ?= doc/plots
+BEAD ?= build/model_bead.dat
+PLOT_DATA := build/plot_data
+PLOT_SCRIPTS := doc/plots
+
+# A gnuplot warning (a skipped file or column) fails the plot as well as an error.
+define plot
+$(GNUPLOT) -c $(PLOT_SCRIPTS)/$(1).gp $(PLOT_DATA) $(OUT)/$(1).png.part 2> $(PLOT_DATA)/$(1).log \
+	&& test ! -s $(PLOT_DATA)/$(1).log \
+	|| { cat $(PLOT_DATA)/$(1).log; rm -f $(OUT)/$(1).png.part; exit 1; }
+mv $(OUT)/$(1).png.part $(OUT)/$(1).png
+endef
+
+plots:
+	rm -rf $(PLOT_DATA)
+	mkdir -p $(PLOT_DATA) $(OUT)
+	$(TCLSH) scripts/plot_data.tcl startup $(RUN) $(PLOT_DATA) 5.003e-9
+	$(call plot,startup)
+	$(TCLSH) scripts/plot_data.tcl supply $(RUN) $(PLOT_DATA)
+	$(call plot,supply)
+	$(TCLSH) scripts/plot_data.tcl ratio $(RUN) $(PLOT_DATA) 10
+	$(call plot,ratio)
+	$(TCLSH) scripts/plot_data.tcl spur $(RUN) $(PLOT_DATA) 62e-9 200e-9
+	$(call plot,spur)
+	@ls -l $(OUT)/*.png
+
+# the datasheet's table of every row by corner, from a signoff run's figures
+datasheet-table:
+	$(TCLSH) scripts/datasheet_table.tcl $(RUN)/values.csv doc/datasheet.rst \
+		signoff/furtwin.limits.toml signoff/furtwin.toml
+
+# the model's bead response, after make model-bead
+plot-bead:
+	mkdir -p $(PLOT_DATA) $(OUT)
+	$(TCLSH) scripts/plot_data.tcl bead $(BEAD) $(RUN) $(PLOT_DATA)
+	$(call plot,bead)
+
+# Verilog-A tank, compiled from source, and the model bench at typical
+OPENVAF ?= openvaf
+MODEL := build/model/furtwin_tank.osdi
+
+$(MODEL): model/furtwin_tank.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
+model: $(MODEL)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+
+# bead response of the model fitted at typical, 0.03 to 30 pH
+model-bead: model
+	$(TCLSH) scripts/model_bead.tcl build/model_tt/spec/model/tt/tank_model.spice $(MODEL) build/model_bead.dat
+
+# alternating count sequence of the model fitted at typical through the sequencer, 16 windows
+model-count: model build/logic/sequencer_cosim.vvp
+	$(TCLSH) scripts/model_count.tcl build/model_tt/spec/model/tt/tank_model.spice $(MODEL) \
+		build/logic/sequencer_cosim.vvp 16 build/model_count > build/model_count.txt
+	@cat build/model_count.txt
+
 tests: $(LOGIC)
 	$(TCLSH) tests/scripts/all.tcl
 	$(TCLSH) tests/bench/bead_linear.tcl
-	$(VVP) -n build/logic/mode_sequencer_tb.vvp
 
-check: tests core-netlist
+check: tests core-netlist $(MODEL)
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -96,6 +96,19 @@ let p_low_mw = plow*1e3
 let p_high_mw = phigh*1e3
 echo "p_low_mw = $&p_low_mw"
 echo "p_high_mw = $&p_high_mw"
+
+* the same split by supply, core on vdd and the divider chain on vdiv
+let pcore = -i(vsup)*v(vsupply)
+meas tran pcore_low avg pcore from=700n to=1140n > /dev/null
+meas tran pcore_high avg pcore from=1250n to=1680n > /dev/null
+let p_core_low_mw = pcore_low*1e3
+let p_core_high_mw = pcore_high*1e3
+let p_div_low_mw = p_low_mw - p_core_low_mw
+let p_div_high_mw = p_high_mw - p_core_high_mw
+echo "p_core_low_mw = $&p_core_low_mw"
+echo "p_core_high_mw = $&p_core_high_mw"
+echo "p_div_low_mw = $&p_div_low_mw"
+echo "p_div_high_mw = $&p_div_high_mw"
 rusage totiter traniter trantime
 .endc
 .end

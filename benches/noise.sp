@@ -1,10 +1,12 @@
-* furtwin noise: high-mode phase noise at 1 MHz, Leeson estimate from .noise of the gm cell
+* furtwin noise: phase noise of both modes at 1 MHz, Leeson estimate from .noise of the gm cell
 .include cells/core.spice
 .include cells/transformer.spice
 .include cells/gm_cell.spice
 .include cells/mode_gates.spice
 .include cells/tail_mirror.spice
 .include cells/well_bias.spice
+
+.param modesel=1
 
 * supplies through 0.2 ohm of package and grid
 vsup vsupply 0 {vdd}
@@ -16,51 +18,112 @@ rref vdd iref 10meg
 iref2 vdd iref2 50u
 rref2 vdd iref2 10meg
 
-* en at 5.003 ns, mid code, high mode
+* en at 5.003 ns, mid code, selected mode
 ven ens 0 pwl(0 0 5.003n 0 5.103n {vdd})
 ren ens en 200
 rc2 vdd code2 1k
 rc1 code1 0 1k
 rc0 code0 0 1k
-rmode vdd mode 200
+vmode modes 0 {modesel*vdd}
+rmode modes mode 200
 
-* oscillator in the high mode, for the amplitude and frequency
+* oscillator in the selected mode, for the amplitude, frequency and common mode
 xcore pp pn sp sn iref en code0 code1 code2 mode div_bias vdd 0 core
 xtr pp pn sp sn transformer
 ikick pn pp pwl(0 0 5.003n 0 5.023n 36u 5.103n 36u 5.123n 0)
 rdiv div_bias vdd 10k
 
-* gm cell with its own bias, its tank shorted by 1 ohm, for the noise current
+* gm cell with its own bias and its tank shorted, for the noise current
+* The short is a 0 V source read through a 1 ohm CCVS, which makes no noise of its own. A 1 ohm
+* resistor there adds 4kT/1 ohm, about 40 times the noise of the cell itself.
 xtail2 iref2 vdd code0 code1 code2 tail2 tail2s nbias2 vcn2 div2 vdd 0 tail_mirror
 xwell2 nbias2 vcn2 vbp2 vgn2 vdd 0 well_bias
 xcell2 p2 n2 tail2 vbp2 vgn2 vdd 0 gm_cell
 xload2 p2s n2s tail2s vbp2 vgn2 vdd 0 gm_cell
-rshort p2 n2 1
+vshort p2 n2 0
+hsense isense 0 vshort 1
 rshorts p2s n2s 1
 rdiv2 div2 vdd 10k
 vin nin 0 dc 0 ac 1
 rin nin 0 1
 
+* passive tank of each mode: coils, mode gates and damping, driven by 1 A in the mode's pattern
+* The gm cells are left out, so the real part of the port admittance is the loaded tank's loss.
+* The tank nodes take the running common mode through 1 Mohm, set by alter before each .ac.
+vcml cml 0 1.1
+xtrl lpp lpn lsp lsn transformer
+xgl lpp lpn lsp lsn 0 vdd 0 mode_gates
+rcl1 lpp cml 1meg
+rcl2 lpn cml 1meg
+rcl3 lsp cml 1meg
+rcl4 lsn cml 1meg
+ilp lpn lpp dc 0 ac 1
+ils lsn lsp dc 0 ac 1
+
+vcmh cmh 0 1.1
+xtrh hpp hpn hsp hsn transformer
+xgh hpp hpn hsp hsn vdd vdd 0 mode_gates
+rch1 hpp cmh 1meg
+rch2 hpn cmh 1meg
+rch3 hsp cmh 1meg
+rch4 hsn cmh 1meg
+ihp hpn hpp dc 0 ac 1
+ihs hsp hsn dc 0 ac 1
+
 .control
 set num_threads=1
 
-* noise current density of the cell across 1 ohm; it is white near the high mode
-noise v(p2,n2) vin lin 1 2.4g 2.4g
-setplot noise1
-let in2_cell = onoise_spectrum^2
-echo "in2_cell = $&in2_cell"
+* mode pin, run length and measurement window of each mode
+* The low mode runs longer, so that 60 of its periods fit after 50 ns.
+set modes = ( low high )
+set selects = ( 0 1 )
+set stops = ( 120n 80n )
+set edges = ( 50n 40n )
+set windows = ( 100n 60n )
 
-* amplitude and frequency of the running high mode
+* amplitude, frequency and common mode of each running mode
+foreach k 1 2
+set mode = $modes[$k]
+alterparam modesel = $selects[$k]
+reset
 save v(pp) v(pn)
-tran 4p 80n 0 4p
+tran 4p $stops[$k] 0 4p
 let vd = v(pp) - v(pn)
-meas tran t1 when vd=0 rise=20 from=40n > /dev/null
-meas tran t2 when vd=0 rise=80 from=40n > /dev/null
+let vc = (v(pp) + v(pn))/2
+meas tran t1 when vd=0 rise=20 from=$edges[$k] > /dev/null
+meas tran t2 when vd=0 rise=80 from=$edges[$k] > /dev/null
 let f0_hz = 60/(t2 - t1)
-meas tran vmax max vd from=60n to=80n > /dev/null
-meas tran vmin min vd from=60n to=80n > /dev/null
+meas tran vmax max vd from=$windows[$k] to=$stops[$k] > /dev/null
+meas tran vmin min vd from=$windows[$k] to=$stops[$k] > /dev/null
+meas tran vcm avg vc from=$windows[$k] to=$stops[$k] > /dev/null
 let amp_v = (vmax - vmin)/2
-echo "f0_hz = $&f0_hz"
-echo "amp_v = $&amp_v"
+echo "f0_{$mode}_hz = $&f0_hz"
+echo "amp_{$mode}_v = $&amp_v"
+echo "cm_{$mode}_v = $&vcm"
+set f0_{$mode} = "$&f0_hz"
+set cm_{$mode} = "$&vcm"
+end
+
+* The transient's save list would leave the .ac and .noise plots empty, so it is dropped first.
+delete all
+
+* loss of each passive tank at its running frequency and common mode
+alter vcml dc = $cm_low
+alter vcmh dc = $cm_high
+ac lin 1 $f0_low $f0_low
+let g_low = real(1/(v(lpp) - v(lpn)))
+echo "g_low_s = $&g_low"
+ac lin 1 $f0_high $f0_high
+let g_high = real(1/(v(hpp) - v(hpn)))
+echo "g_high_s = $&g_high"
+
+* noise current density of the shorted cell at each frequency; it is white there
+* A single-point .noise leaves its spectrum as the current plot.
+noise v(isense) vin lin 1 $f0_low $f0_low
+let in2_cell = onoise_spectrum^2
+echo "in2_low_cell = $&in2_cell"
+noise v(isense) vin lin 1 $f0_high $f0_high
+let in2_cell = onoise_spectrum^2
+echo "in2_high_cell = $&in2_cell"
 .endc
 .end

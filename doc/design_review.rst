@@ -112,17 +112,20 @@ Findings on the plan
    * - 10
      - A linear capacitance in the Verilog-A tank cannot hold 0.2 %.
      - major
-     - Charge q(v) fitted over the full swing.
-     - Model bench at every corner, and the cell check at 0.19 and 0.7 V of drive, planned
-       with the model.
-     - Not built. Open.
+     - Charge q(v) fitted over the full swing, from the in-phase and quadrature currents of
+       the extracted core driven at 0.19 to 0.70 V in both modes' patterns.
+     - Model bench at every corner, with the model cell's fundamental current against the
+       transistors' at 0.19 and 0.7 V of drive (both drives are also in the fit).
+     - ratio_error_pct 0.074 to 0.121 % over the corners; current error -0.35 to -0.10 % at
+       0.19 V and -0.01 to +0.25 % at 0.7 V. Covered.
    * - 11
      - 28-bit counts wrap silently.
      - minor
      - 32-bit saturating counts and an overflow flag.
-     - Icarus bench with a 5-bit copy and a gate longer than its range (tests/rtl, in make
-       check).
-     - Saturates at 31 with overflow set. Covered.
+     - The logic bench runs a second sequencer with a 6-bit count beside the 32-bit one, with
+       gates up to about four times its range.
+     - Saturates at 63 with overflow set, and the 32-bit copy never overflows (logic bench,
+       failures = 0). Covered.
    * - 12
      - A configuration of kind models never judges DRC or LVS.
      - major
@@ -279,9 +282,13 @@ ff_cold unless named otherwise.
      - The damping raises the low mode's phase noise and the bead reading's frequency floor.
      - minor
      - Kept, because it buys the current limit.
-     - noise bench prints both modes' Leeson estimates; the frequency floor of a 1 s count
-       goes in the datasheet.
-     - The datasheet is not written yet. Open.
+     - noise bench prints both modes' Leeson estimates, with each mode's loaded Q from an
+       .ac of its passive tank, and the floor of a 1 s count; the datasheet gives them.
+     - The damping lowers the low mode's loaded Q to 3.2 to 4.3, but its estimate is still
+       about 2 dB below the high mode's (-119.7 to -123.2 against -117.9 to -120.5 dBc/Hz),
+       because the cell's noise dominates and the low mode swings further. The 1 s floor is set
+       by the count's quantisation, 25 to 28 ppb low and 13 to 14 ppb high. Covered, as an
+       estimate.
    * - 27
      - The two modes still push apart with an ideal bias, because the two gate sets are
        biased differently.

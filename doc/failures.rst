@@ -287,3 +287,47 @@ last 20 ns, fits a component that does not ring as a plain exponential, and take
 fit's frequency from the longer window. At ff_cold the 6 ohm channel also shorted most of the
 seed pulse, which left seeds of 4 to 11 mV, so the pulse is now 6 mA and every seed is 16 mV or
 more.
+
+The noise bench read its own short
+----------------------------------
+The noise bench took the gm cell's noise current across a 1 ohm resistor, whose own 4kT/R
+(1.66e-20 A^2/Hz at 27 C) was about 40 times the cell's. The Leeson estimate of the high mode
+came out about 15 dB pessimistic, -102.9 to -105.5 dBc/Hz, and followed 4kT/1 ohm over the
+corners, which gave it away. The short is now a 0 V source read through a current-controlled
+source, which makes no noise, and the cell gives 3.9e-22 to 4.7e-22 A^2/Hz. In the same change
+the transient's save list left the later .noise and .ac with nothing saved, so the deck now
+drops it before them.
+
+Cell capacitance that depends on frequency
+------------------------------------------
+The first model fit used one sine per mode and one charge polynomial per cell. Driven at 0.44 V,
+the extracted core read 3.586 pF at 1.21 GHz, 3.627 pF at 1.8 GHz and 3.642 pF at 2.37 GHz, which
+follows C - K/w^2, a shunt inductance of about 230 nH a coil. The NMOS gates see the opposite
+drain through the 1 pF MIM with 2.2 kohm to vgn, so their current leads the drain voltage a
+little. The model now passes the NMOS share of the cell's current through a 2.5 ns high pass, and
+the fit takes both modes' sweeps together.
+
+A quasi-static fit with no limiting
+-----------------------------------
+A time-domain fit of i(v) and q(v) to one sweep a mode matched both running points within
+0.4 fF, but put the tanh knee at the end of its range. The cell limits its amplitude through the
+tail and common-mode shift that the swing causes, not within a cycle, so a model built on that
+fit never settled. The fit now matches the in-phase and quadrature fundamentals over sweeps from
+0.19 to 0.70 V, and fails when the cell's conductance does not fall with amplitude.
+
+Tolerances and steps of the model tank
+--------------------------------------
+With ngspice's default reltol of 1e-3 the Verilog-A tank read its high mode about 390 ppm low,
+and its period wandered by 50 ppm over 20 cycles. Options set by the option command in .control
+were lost at reset, so the first attempt changed nothing. The model decks now set the tolerances
+in the netlist. The model tank also first ran at a 2 ps step against the transistor tank's 4 ps,
+and the trapezoidal rule reads an LC tank low by (wh)^2/12, 296 ppm for the high mode at 4 ps, so
+the step alone moved the ratio by about 160 ppm. Both now run at a 4 ps maximum step.
+
+Routing stuck on met3 spacing
+-----------------------------
+The first stock-flow run of the sequencer stayed at 15 to 17 met3 spacing violations from the
+fifth detailed-routing iteration on, all between the power grid and output pins at the die edge.
+With the default 1 um core margin the grid's metal sat within spacing of the edge pins and the
+router could move neither. A 5 um core margin cleared them, and detailed routing reaches zero
+violations in four iterations.

@@ -27,14 +27,47 @@ proc wave::Options {defaults arguments} {
     return $options
 }
 
-# Read a wrdata file into a dict of columns
-proc wave::read_data {path} {
+# Whole text of a file that must exist
+proc wave::read_text {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Write a deck into a folder and run ngspice on it there. An ngspice error, a singular matrix or a
+# step too small voids the run, even where ngspice exits 0.
+proc wave::run_deck {folder name text} {
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $text
+    close $channel
+    set log [file join $folder $name.log]
+    set saved [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $saved
+    if {$status} {
+        error "$name: ngspice failed: $message (see $log)"
+    }
+    set text [read_text $log]
+    foreach pattern {{(?n)^Error\M.*$} {(?n)^.*singular matrix.*$} {(?n)^.*[Tt]imestep too small.*$}} {
+        if {[regexp $pattern $text line]} {
+            error "$name: $line (see $log)"
+        }
+    }
+}
+
+# Decimal number, without inf or nan
+proc wave::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Read a wrdata file into a dict of columns
+proc wave::read_data {path} {
+    set text [read_text $path]
     if {[string trim $text] eq ""} {
         error "$path: empty file"
     }
@@ -460,6 +493,13 @@ proc wave::first_peak {times values t0 threshold} {
 
 # Amplitude of the tone at frequency f, fitting offset, slope, cosine and sine
 proc wave::tone {times values frequency} {
+    set fit [tone_fit $times $values $frequency]
+    expr {hypot([dict get $fit cosine], [dict get $fit sine])}
+}
+
+# Offset, slope, cosine and sine at frequency f by least squares, with the middle and half
+# length of the record that the slope and phase refer to
+proc wave::tone_fit {times values frequency} {
     set count [llength $times]
     if {$count != [llength $values]} {
         error "tone fit: $count times against [llength $values] values"
@@ -493,7 +533,15 @@ proc wave::tone {times values frequency} {
     }
     set solution [math::linearalgebra::solvePGauss $normal $right]
     lassign $solution offset slope cosine sine
-    expr {hypot($cosine, $sine)}
+    dict create offset $offset slope $slope cosine $cosine sine $sine middle $middle half $half
+}
+
+# Value of a tone fit at time t
+proc wave::tone_value {fit frequency t} {
+    dict with fit {
+        set phase [expr {2.0 * acos(-1) * $frequency * ($t - $middle)}]
+        expr {$offset + $slope * ($t - $middle) / $half + $cosine * cos($phase) + $sine * sin($phase)}
+    }
 }
 
 # Spur in dBc from the peak frequency deviation at the ripple frequency
@@ -701,6 +749,32 @@ proc wave::leeson {noise rp f0 q offset amplitude} {
     # Half of the noise power goes to phase: L = (S_v / 2) / (A^2 / 2).
     set gain [expr {$f0 / (2.0 * $q * $offset)}]
     expr {10.0 * log10($noise * $rp * $rp * $gain * $gain / ($amplitude * $amplitude))}
+}
+
+# Relative frequency error of one count of the divided output over a gate
+proc wave::count_quantisation {frequency divide gate} {
+    foreach {name value} [list frequency $frequency divide $divide gate $gate] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "count quantisation: $name must be a positive number, not \"$value\""
+        }
+    }
+    expr {$divide / ($frequency * $gate)}
+}
+
+# Relative frequency deviation over a gate from white frequency noise, given by the phase
+# noise at one offset in its 1/f^2 region
+proc wave::white_fm_deviation {noise_dbc offset frequency gate} {
+    if {![string is double -strict $noise_dbc] || $noise_dbc >= 0.0} {
+        error "white FM deviation: phase noise must be a negative number of dBc/Hz, not \"$noise_dbc\""
+    }
+    foreach {name value} [list offset $offset frequency $frequency gate $gate] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "white FM deviation: $name must be a positive number, not \"$value\""
+        }
+    }
+    # S_y = 2 (fm / f0)^2 L(fm) is flat, and its mean over a gate T has the variance S_y / 2T,
+    # the Allan variance of white FM.
+    expr {$offset / $frequency * sqrt(pow(10.0, $noise_dbc / 10.0) / $gate)}
 }
 
 # Mode of an oscillation frequency

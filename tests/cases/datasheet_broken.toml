@@ -1,0 +1,3 @@
+[[spec]]
+name = "broken"
+max 3

@@ -70,7 +70,8 @@ the table. These are the decks, netlists and seeds that `signoff run` in `make c
 | Push residual share | 1.49 | 2.97 | 1.91 | | push | at most 1 |
 | Ripple spur low, high (dBc) | -79.5, -72.6 | -75.0, -69.4 | -73.5, -67.3 | -81.6, -74.8 | spur | -40 |
 | Cell current change over 1.62 to 1.98 V (%), schematic | 0.52 | 0.66 | 0.57 | 0.46 | bias | 1, own row |
-| High-mode phase noise at 1 MHz (dBc/Hz, Leeson estimate), schematic | -104.5 | -104.9 | -102.9 | -105.5 | noise | -115, stretch |
+| Phase noise at 1 MHz, low, high (dBc/Hz, Leeson estimate) | -121.6, -119.6 | -123.2, -119.6 | -122.9, -117.9 | -119.7, -120.5 | noise | -115 high, stretch |
+| Model ratio against the transistors (%) | 0.085 | 0.111 | 0.074 | 0.121 | model | 0.2 |
 
 The rows that the specification holds on the extracted core, beside the same benches on the
 schematic (`signoff sim signoff/furtwin.toml tank spur --schematic --corner CORNER`). The
@@ -97,6 +98,11 @@ A 3 pH bead lowers the ratio by 603 ppm (bead bench, tt, extracted core, limit 5
 Over ten fixed-seed mismatch samples at tt the core ratio spans 0.51018 to 0.51034, within
 0.02 % of its typical value (tank bench, `--samples 10`, extracted core), and over the corners
 it stays within 0.04 % of it.
+
+The datasheet ("furtwin datasheet") gives every row of the specification and every own row at
+each corner with its limit and source, the pins and operating conditions, the power by supply,
+the phase noise and frequency floor of both modes, the model's agreement and bead response, and
+the curves.
 
 The push residual is still 1.5 to 3 times its allowance. The four attempts on it and what is
 left are recorded in "Attempts on push_residual". Open rows and parts are
@@ -181,6 +187,41 @@ In the macro bench it runs in Icarus through ngspice's d_cosim, behind one input
 vector (benches/sequencer_cosim.sv, 3 blank and 24 gate cycles), and writes each window's times
 and count to sequencer.log in the run folder.
 
+Its own testbench (tests/rtl/mode_sequencer_bench.sv) runs it in Icarus around a behavioural fout
+(tests/rtl/fout_model.sv) at the Verilog-A tank's frequencies at tt, with an exponential settling
+after each mode change, stops and restarts, a dead input, and up to 86 MHz. Over 60 seeded cases
+it checks mode, blanking, valid, overflow and every count against the fout edges in its gate,
+within one count, and a second copy with a 6-bit count shows that a gate longer than its range
+saturates and sets overflow. The reset test (tests/rtl/mode_sequencer_reset.sv) fails on any
+unknown output after reset, with fout running and stopped. Both run in the logic bench, and
+`make logic` runs them and the flow.
+
+flow/ runs the stock OpenROAD flow on sky130hd for the sequencer (scripts/flow.tcl): clk at 50 MHz
+and fin at 100 MHz as unrelated clocks, a 5 % derate, and the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners. Port delays count from the registers' mean clock arrival, so
+timing is repaired after the clock tree is built. The logic fault makes the fin counter count in
+binary while the clk side still decodes Gray, and the logic bench catches it.
+
+## Model
+
+model/furtwin_tank.va is the tank in Verilog-A: the coupled coils with the bead term and their
+series resistance, each gm cell as a tanh current (the NMOS share through the coupling MIM's
+high pass) and an odd charge polynomial that enters through ddt(), the mode gates as
+conductances selected by a smooth function of the mode pin, and the divider input and its dummy.
+OpenVAF compiles it in the build. The model bench (scripts/model_bench.tcl) drives the extracted
+core at each corner with sines in each mode's pattern at 0.19 to 0.70 V, fits the in-phase and
+quadrature fundamentals of each cell (scripts/model_fit.tcl), runs the Verilog-A tank in both
+modes, and compares its ratio with its own short transistor tank run. We fit fundamentals rather
+than a quasi-static i(v), because the cells limit through the tail and common-mode shift that
+the swing causes rather than within a cycle, and both modes together, because the MIM-coupled
+NMOS gates make the cell's capacitance depend on frequency.
+
+The model reads 0.07 to 0.12 % low against the transistors (model bench, extracted core, every
+corner), against 0.2 %. Its fault types the secondary coil's resistance as 0.28 ohm, which moves
+the transistor ratio by about 0.9 % while the model keeps the specification's coils. `make
+model-bead` runs the bead from 0.03 to 30 pH on the model fitted at tt, and `make model-count` a
+16-window alternating count sequence through the sequencer. Their results are in the datasheet.
+
 ## Layout
 
 The core is drawn by one Magic script, layout/core.tcl, with the kit's device generators. Each
@@ -218,11 +259,16 @@ cell's NMOS p-tap ring to its tail, and core.toml's LVS catches it.
     make check    # builds from source, runs the script tests, then signoff run on each configuration
 
 `make tank` and `make spur` run single benches, and `make review` the mode-gate on-resistance at
-every corner. `make core` draws the core and runs its DRC, LVS and extraction, `make core-png`
-redraws the picture above, `make suppression` runs the mode-selection bench at every corner and
-`make crossed` each block's shortest bench at the crossings of the ranges. The last two are
-outside CI, and their results are in "Design review". The project needs these tools of the
-machine, which CI checks for and does not install:
+every corner. `make model` compiles the Verilog-A tank and runs the model bench at tt, and `make
+model-bead` and `make model-count` run the model's bead sweep and count sequence. `make logic`
+runs the sequencer's bench, reset test and flow. `make plots` draws the datasheet's curves from
+a signoff run's folder (by default the last `make check`), `make plot-bead` the bead curve after
+`make model-bead`, and `make datasheet-table` rewrites the datasheet's table of rows from the same
+folder. `make core` draws the core and runs its DRC, LVS and extraction, `make core-png` redraws
+the picture above, `make suppression` runs the mode-selection bench at every corner and `make
+crossed` each block's shortest bench at the crossings of the ranges. The last two are outside CI,
+and their results are in "Design review". The project needs these tools of the
+machine, which CI checks for, and the Debian packages in the last line, which CI installs:
 
 | Tool | Used for |
 |---|---|
@@ -231,4 +277,6 @@ machine, which CI checks for and does not install:
 | Icarus Verilog 13 | the sequencer in the macro bench and its own bench |
 | SKY130 PDK at $PDK_ROOT | device models and sky130_fd_sc_hd cells |
 | Magic 8.3, Netgen and KLayout | drawing the core, DRC, extraction and LVS |
-| tclsh 8.6 with tcllib, make, patch | measurements, tests and the build (Debian packages) |
+| OpenVAF | compiling the Verilog-A tank |
+| OpenROAD flow scripts at $FLOW_HOME, with OpenROAD and Yosys | the sequencer's flow on sky130hd |
+| tclsh 8.6 with tcllib, make, patch, gnuplot | measurements, tests, the build and the plots (Debian packages, which CI installs) |
