@@ -92,7 +92,9 @@ Findings on the plan
      - Time and steps from each deck's log at tt (ms a step).
      - See the timing table below, from an earlier landing. The macro bench on the extracted
        core took 7.3 min at tt inside the CI run, over the 6 min budget. The whole of .ci/run on
-       a clean clone took 23 min on 8 cores. Open.
+       a clean clone took 23 min on 8 cores, and 30.7 min once the model bench (four corners
+       and its fault, about 2.5 min each), the logic bench and the flow (about 5 min) joined
+       it. Open.
    * - 8
      - A dead tank can give a live-looking count, since an AC-coupled CML stage free-runs.
      - major

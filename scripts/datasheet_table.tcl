@@ -174,7 +174,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         set values [datasheet::read_values $values_path]
         set specs [datasheet::read_specs [lrange $argv 2 end]]
-        set table [datasheet::table [datasheet::rows $values $specs] $values_path]
+        set table [datasheet::table [datasheet::rows $values $specs] "a signoff run's [file tail $values_path]"]
         set document [datasheet::replace [wave::read_text $document_path] $table]
     } message]} {
         puts stderr "datasheet_table: $message"

@@ -53,6 +53,16 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12"
 
+# Sine drive of both coils around floating centres, the secondary with sign other
+proc coil_drive {half other frequency ground} {
+    return "vpa pp cp sin(0 $half $frequency)
+vpb cp pn sin(0 $half $frequency)
+vsa sp cs sin(0 $other $frequency)
+vsb cs sn sin(0 $other $frequency)
+rcp cp 0 $ground
+rcs cs 0 $ground"
+}
+
 proc both_modes {body} {
     return "set modes = ( low high )
 set selects = ( 0 1 )
@@ -128,24 +138,26 @@ wrdata tank_{\$mode}.dat vd"]
 .end"
 
 # Frequency over the last window, and the fundamental's amplitude over its last 10 periods. The
-# sweeps take the fundamental, not the peak, which is about 1 % higher in the low mode.
-proc tank_point {path stop window} {
-    set data [wave::read_data $path]
-    set times [wave::column $data time]
-    set vd [wave::column $data vd]
-    set frequency [wave::frequency $times $vd -from [expr {$stop - $window}] -cycles 20]
-    lassign [fit::fundamental $times $vd $frequency 10] inphase quadrature
+# sweeps take the fundamental, not the peak, which is about 1 % higher in the low mode. A run
+# that settled in the other mode fails.
+proc tank_point {tank mode stop window} {
+    if {[catch {
+        set data [wave::read_data ${tank}_$mode.dat]
+        set times [wave::column $data time]
+        set vd [wave::column $data vd]
+        set frequency [wave::frequency $times $vd -from [expr {$stop - $window}] -cycles 20]
+        lassign [fit::fundamental $times $vd $frequency 10] inphase quadrature
+    } message]} {
+        fail "$tank run, $mode mode: $message"
+    }
+    if {[wave::mode $frequency] ne $mode} {
+        fail [format "%s run: the %s-mode run settled at %.4f GHz" $tank $mode [expr {1e-9 * $frequency}]]
+    }
     list $frequency [expr {hypot($inphase, $quadrature)}]
 }
 
 foreach mode {low high} {
-    if {[catch {tank_point tank_$mode.dat $tank_stop $tank_window} point]} {
-        fail "transistor tank, $mode mode: $point"
-    }
-    lassign $point frequency($mode) amplitude($mode)
-    if {[wave::mode $frequency($mode)] ne $mode} {
-        fail [format "transistor tank: the %s-mode run settled at %.4f GHz" $mode [expr {1e-9 * $frequency($mode)}]]
-    }
+    lassign [tank_point tank $mode $tank_stop $tank_window] frequency($mode) amplitude($mode)
 }
 
 # block sweeps
@@ -183,16 +195,11 @@ xd1 dpp dpn d1p d1n cmlb vdiv 0 cml_divider
 xd2 d1p d1n d2p d2n cmlb vdiv 0 cml_divider
 xdd dsp dsn ddp ddn cmlb vdiv 0 cml_divider
 xddl ddp ddn ddlp ddln cmlb vdiv 0 cml_divider
-vpa pp cp sin(0 $half $f)
-vpb cp pn sin(0 $half $f)
-vsa sp cs sin(0 $other $f)
-vsb cs sn sin(0 $other $f)
+[coil_drive $half $other $f 1g]
 vda dpp cp sin(0 $half $f)
 vdb cp dpn sin(0 $half $f)
 vma dsp cs sin(0 $other $f)
 vmb cs dsn sin(0 $other $f)
-rcp cp 0 1g
-rcs cs 0 1g
 .control
 $control_head
 alterparam modesel = $select
@@ -265,13 +272,7 @@ wrdata model_{\$mode}.dat vd"]
 .endc
 .end"
 foreach mode {low high} {
-    if {[catch {tank_point model_$mode.dat $model_stop $model_window} point]} {
-        fail "model tank, $mode mode: $point"
-    }
-    lassign $point model_frequency($mode) model_amplitude($mode)
-    if {[wave::mode $model_frequency($mode)] ne $mode} {
-        fail [format "model tank: the %s-mode run settled at %.4f GHz" $mode [expr {1e-9 * $model_frequency($mode)}]]
-    }
+    lassign [tank_point model $mode $model_stop $model_window] model_frequency($mode) model_amplitude($mode)
 }
 
 # model primary under the sweep drive at 0.19 and 0.7 V, coils opened
@@ -288,12 +289,7 @@ pre_osdi $osdi
 $model_options
 vmode mode 0 0
 ntank pp pn sp sn mode blocks
-vpa pp cp sin(0 $half $f)
-vpb cp pn sin(0 $half $f)
-vsa sp cs sin(0 $half $f)
-vsb cs sn sin(0 $half $f)
-rcp cp 0 1meg
-rcs cs 0 1meg
+[coil_drive $half $half $f 1meg]
 .control
 $control_head
 tran $sweep_step $sweep_stop 0 $sweep_step

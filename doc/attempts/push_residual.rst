@@ -109,3 +109,20 @@ way that moves, one half's drive follows the supply. The next steps are cells wh
 point does not follow vdd (a common-mode loop on the PMOS pair's well bias, for example) and
 gate drive levels taken from the common mode rather than the rails, so that neither half of a
 conducting set sees vdd.
+
+A probe on the second of these, after the model and the logic were built: the gate drivers' low
+rail and the off NMOS wells' pull-down were taken from an ideal source at vdd - 1.62 V (0 at
+1.62 V), so that the conducting PMOS half keeps its 1.62 V gate drive at every supply. Push
+bench on the schematic, a copy of the project with that source, not a design:
+
+- ss_cold: f_low -969 ppm and f_high -536 ppm at 1.62 V against 1.80 V, pushing_ppm 967,
+  residual_ppm 446, residual_share 1.85 (3.02 without the rail). Both modes now rise with the
+  supply, and the low mode's amplitude still falls by 3 % toward 1.62 V.
+- ss_hot: residual_ppm 192, share 1.31 (2.28 without the rail).
+- tt: residual_ppm 252, share 1.41 (1.45 without the rail).
+
+The rail removes most of what the gates contribute at the ss corners, but what the cells push
+is left, and no corner meets the row. A real rail would follow the sensed common mode (an NMOS
+follower in its own p-well, for example), and it would lower the conducting PMOS's drive at
+1.62 V, which costs Ron and loss ratio at ss_cold.
+
