@@ -6,9 +6,8 @@ TCLSH ?= tclsh
 CONFIG := signoff/furtwin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-LOGIC := build/logic/sequencer_cosim.vvp build/logic/mode_sequencer_bench.vvp build/logic/mode_sequencer_reset.vvp
+LOGIC := build/logic/sequencer_cosim.vvp
 IVFLAGS := -g2012 -Wall -Wno-timescale
-FOUT_MODEL := tests/rtl/fout_model.sv tests/rtl/fout_tt.svh
 
 .PHONY: all typ tank spur check tests review crossed suppression clean core core-gds core-netlist core-png \
 	logic logic-bench flow plots plot-bead datasheet-table model model-bead model-count
@@ -19,10 +18,6 @@ all: $(LOGIC)
 build/logic/sequencer_cosim.vvp: benches/sequencer_cosim.sv rtl/mode_sequencer.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s sequencer_cosim -o $@ $^
-
-build/logic/mode_sequencer_%.vvp: tests/rtl/mode_sequencer_%.sv $(FOUT_MODEL) rtl/mode_sequencer.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) $(IVFLAGS) -I tests/rtl -s mode_sequencer_$* -o $@ $(filter %.sv,$^)
 
 # sequencer bench, reset test and stock flow, printing the figures that signoff judges
 logic-bench:
@@ -172,11 +167,11 @@ model-count: model build/logic/sequencer_cosim.vvp
 		build/logic/sequencer_cosim.vvp 16 build/model_count > build/model_count.txt
 	@cat build/model_count.txt
 
-tests: $(LOGIC)
+tests:
 	$(TCLSH) tests/scripts/all.tcl
 	$(TCLSH) tests/bench/bead_linear.tcl
 
-check: tests core-netlist $(MODEL)
+check: tests core-netlist $(MODEL) $(LOGIC)
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -109,8 +109,10 @@ Findings on the plan
      - The low mode is now current-limited by damping resistors, so both modes follow the
        tail current.
      - push bench at tt prints both amplitudes and frequencies at 1.62, 1.80 and 1.98 V.
-     - tt: amplitudes 1004/1086/1158 mV low and 378/438/489 mV high; f_low falls 495 ppm to
-       1.98 V while f_high rises 577 ppm. residual_share 8.6. Open (row push_residual).
+     - On the first circuit, tt: amplitudes 1004/1086/1158 mV low and 378/438/489 mV high, and
+       residual_share 8.6. Now, on the extracted core at tt (CI run on f171e83): amplitudes
+       604/614/620 mV low and 436/444/450 mV high, f_low +995 ppm and f_high +1365 ppm at
+       1.62 V against 1.80 V, residual_share 1.49. Open (row push_residual, finding 27).
    * - 10
      - A linear capacitance in the Verilog-A tank cannot hold 0.2 %.
      - major

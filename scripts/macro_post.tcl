@@ -3,86 +3,13 @@
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
-# Windows from the sequencer log, times in seconds
-proc read_log {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set sizes {gate_start 3 gate_end 4 rst_n 3 valid 3}
-    set modes {0 low 1 high low low high high}
-    set windows {}
-    set open {}
-    set line 0
-    foreach row [split $text \n] {
-        incr line
-        set fields [regexp -all -inline {\S+} $row]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        set kind [lindex $fields 0]
-        if {![dict exists $sizes $kind] || [llength $fields] != [dict get $sizes $kind]
-                || ![regexp $number [lindex $fields 1]]} {
-            error "$path: line $line: cannot read \"$row\""
-        }
-        set time [expr {1e-9 * [lindex $fields 1]}]
-        set flag [lindex $fields 2]
-        switch -- $kind {
-            rst_n - valid {
-                if {$flag ni {0 1}} {
-                    error "$path: line $line: cannot read \"$row\""
-                }
-                if {$kind eq "valid" && $flag} {
-                    error "$path: line $line: count overflow"
-                }
-                continue
-            }
-        }
-        if {![dict exists $modes $flag]} {
-            error "$path: line $line: unknown mode \"$flag\""
-        }
-        set mode [dict get $modes $flag]
-        if {$kind eq "gate_start"} {
-            if {$open ne {}} {
-                error "$path: line $line: gate_start inside an open window"
-            }
-            set open [list $time $mode]
-            continue
-        }
-        set count [lindex $fields 3]
-        if {![string is digit -strict $count]} {
-            error "$path: line $line: count \"$count\" is not a whole number"
-        }
-        if {$open eq {}} {
-            error "$path: line $line: gate_end without gate_start"
-        }
-        lassign $open start opened
-        if {$opened ne $mode || $time <= $start} {
-            error "$path: line $line: gate_end does not close the $opened window opened at [expr {1e9 * $start}] ns"
-        }
-        lappend windows [dict create start $start end $time mode $mode count [scan $count %lld]]
-        set open {}
-    }
-
-    # The sequencer keeps alternating, so a run can end inside a further window, which is left out.
-    if {[llength $windows] < 3} {
-        set state [expr {$open ne {} ? "and one without gate_end" : "only"}]
-        error "$path: [llength $windows] complete windows $state, expected the dead one and one of each mode"
-    }
-    return $windows
-}
-
 if {[llength $argv] != 0} {
     puts stderr "usage: macro_post.tcl"
     exit 2
 }
 if {[catch {
     set folder [wave::run_dir]
-    set windows [read_log [file join $folder sequencer.log]]
+    set windows [wave::read_sequencer_log [file join $folder sequencer.log] 3 "the dead one and one of each mode"]
     set data [wave::read_data [file join $folder macro.dat]]
     set times [wave::column $data time]
     set vd [wave::column $data vd]

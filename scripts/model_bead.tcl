@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Bead response of the Verilog-A tank from 0.03 to 30 pH, from a fitted model card
 
-source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
 
 if {[llength $argv] != 3} {
     puts stderr "usage: model_bead.tcl MODEL_CARD OSDI DATA_FILE"
@@ -35,9 +35,8 @@ if {![regexp {(?s)\.model tank furtwin_tank(.*?)(?=\n\.model|\Z)} $text -> param
 set folder [file join [file dirname $output] model_bead]
 file delete -force $folder
 file mkdir $folder
-# With the default reltol of 1e-3 the tank's frequency wanders by tens of ppm.
 set deck "* Verilog-A tank, bead response\n.control\npre_osdi $osdi\n.endc
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15\nvlow mlow 0 0\nvhigh mhigh 0 1.8"
+$fit::model_options\nvlow mlow 0 0\nvhigh mhigh 0 1.8"
 set vectors {}
 set index 0
 foreach bead $beads {

@@ -23,11 +23,10 @@ set model_window 100e-9
 # The running points count four times in the fits, since the ratio is read there.
 set running_weight 4.0
 
-# Solver tolerances, in the netlist because reset drops options set in .control. With the
-# default reltol of 1e-3 the Verilog-A tank reads its high mode about 400 ppm low, while the
-# transistor tank moves by under 5 ppm between 1e-3 and 1e-5.
+# Solver tolerance of the transistor runs, in the netlist because reset drops options set in
+# .control. The transistor tank moves by under 5 ppm between reltol 1e-3 and 1e-5.
 set transistor_options ".options reltol=1e-5"
-set model_options ".options reltol=1e-6 vntol=1e-9 abstol=1e-15"
+set model_options $fit::model_options
 
 proc fail {message} {
     puts stderr "model_bench: $message"

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Long alternating count sequence: the Verilog-A tank, divided by 32, drives the mode sequencer
 
-source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
 
 if {[llength $argv] != 5 || ![string is integer -strict [lindex $argv 3]] || [lindex $argv 3] < 4} {
     puts stderr "usage: model_count.tcl MODEL_CARD OSDI SEQUENCER_VVP WINDOWS FOLDER (at least 4 windows)"
@@ -23,12 +23,14 @@ set stop [expr {100e-9 + $windows * 27 * 20e-9}]
 # Seeded noise across each coil starts the new mode after each change, since the model's halves
 # are exact mirror images. 0.4 uA rms held 99.73 ps is near the coil's own thermal noise as a
 # current across the tank.
+# The digital events make ngspice take steps of a few attoseconds, so the data file carries 15
+# digits, which keeps every time distinct.
 set deck "* Verilog-A tank driving the mode sequencer
 .control
 pre_osdi $osdi
 .endc
 .include $card
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+$fit::model_options
 ntank pp pn sp sn mode tank
 rpp pp 0 1meg
 rpn pn 0 1meg
@@ -61,7 +63,7 @@ amode \[mode_d\] \[mode\] mode_dac
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
+option numdgt=15
 save v(pp) v(pn)
 tran 10p $stop 0 10p
 let vd = v(pp) - v(pn)
@@ -76,25 +78,10 @@ if {[catch {wave::run_deck $folder count $deck} message]} {
     exit 1
 }
 
-# windows of the sequencer log: gate_start TIME MODE and gate_end TIME MODE COUNT, in ns
-set channel [open [file join $folder sequencer.log] r]
-set gates {}
-set opened {}
-foreach line [split [read $channel] \n] {
-    if {[regexp {^gate_start (\S+) ([01])$} $line -> time mode]} {
-        set opened [list [expr {1e-9 * $time}] $mode]
-    } elseif {[regexp {^gate_end (\S+) ([01]) (\d+)$} $line -> time mode count]} {
-        if {$opened eq {} || [lindex $opened 1] != $mode} {
-            puts stderr "model_count: gate_end at $time ns without its gate_start"
-            exit 1
-        }
-        lappend gates [list [lindex $opened 0] [expr {1e-9 * $time}] $mode $count]
-        set opened {}
-    }
-}
-close $channel
-if {[llength $gates] < $windows - 1} {
-    puts stderr "model_count: [llength $gates] complete windows in sequencer.log, [expr {$windows - 1}] expected"
+# complete windows of the sequencer log
+if {[catch {wave::read_sequencer_log [file join $folder sequencer.log] [expr {$windows - 1}] \
+        "[expr {$windows - 1}] of them"} gates]} {
+    puts stderr "model_count: $gates"
     exit 1
 }
 
@@ -103,30 +90,29 @@ set data [wave::read_data [file join $folder count.dat]]
 set times [wave::column $data time]
 set vd [wave::column $data vd]
 set worst 0.0
-set total(0) 0
-set total(1) 0
-set span(0) 0.0
-set span(1) 0.0
+foreach mode {low high} {
+    set total($mode) 0
+    set span($mode) 0.0
+}
 puts [format "%6s %5s %12s %8s %10s %8s" window mode f_ghz count expected error]
 set index 0
 foreach gate $gates {
-    lassign $gate start end mode count
+    dict with gate {}
     incr index
     set frequency [wave::frequency $times $vd -from $start -to $end]
     set expected [expr {$frequency * ($end - $start) / 32.0}]
     set error [expr {$count - $expected}]
     set worst [expr {max($worst, abs($error))}]
-    if {[wave::mode $frequency] ne [expr {$mode ? "high" : "low"}]} {
+    if {[wave::mode $frequency] ne $mode} {
         puts stderr [format "model_count: window %d runs at %.4f GHz, in the other mode" $index [expr {1e-9 * $frequency}]]
         exit 1
     }
     incr total($mode) $count
     set span($mode) [expr {$span($mode) + $end - $start}]
     lappend frequencies($mode) $frequency
-    puts [format "%6d %5s %12.6f %8d %10.3f %8.3f" $index [expr {$mode ? "high" : "low"}] \
-        [expr {1e-9 * $frequency}] $count $expected $error]
+    puts [format "%6d %5s %12.6f %8d %10.3f %8.3f" $index $mode [expr {1e-9 * $frequency}] $count $expected $error]
 }
-foreach mode {0 1} {
+foreach mode {low high} {
     set sum 0.0
     foreach frequency $frequencies($mode) {
         set sum [expr {$sum + $frequency}]
@@ -134,5 +120,5 @@ foreach mode {0 1} {
     set mean($mode) [expr {$sum / [llength $frequencies($mode)]}]
 }
 wave::figure count_error $worst %.3f
-wave::figure ratio_counts [expr {($total(0) / $span(0)) / ($total(1) / $span(1))}] %.5f
-wave::figure ratio_model [expr {$mean(0) / $mean(1)}] %.6f
+wave::figure ratio_counts [expr {($total(low) / $span(low)) / ($total(high) / $span(high))}] %.5f
+wave::figure ratio_model [expr {$mean(low) / $mean(high)}] %.6f

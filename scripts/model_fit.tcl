@@ -16,6 +16,11 @@ namespace eval fit {
     variable knee_range {0.02 3.0}
     variable tolerance 0.05
     variable divider_tolerance 0.25
+
+    # Solver tolerances of every Verilog-A tank run, in the netlist because reset drops options
+    # set in .control. With the default reltol of 1e-3 the tank reads its high mode about
+    # 400 ppm low, and its frequency wanders by tens of ppm.
+    variable model_options ".options reltol=1e-6 vntol=1e-9 abstol=1e-15"
 }
 
 # Read one sweep file and check its drive against the stated amplitude

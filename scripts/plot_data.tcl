@@ -231,9 +231,7 @@ proc plot::read_bead {path} {
     if {![file isfile $path]} {
         error "$path: no such file (make model-bead writes it)"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [wave::read_text $path] \n]
     set rows {}
     set number 0
     set previous 0.0

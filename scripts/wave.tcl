@@ -582,6 +582,74 @@ proc wave::Phase {edges t} {
     expr {$k + ($t - $before) / ([lindex $edges $k+1] - $before)}
 }
 
+# Windows of a sequencer log (gate_start, gate_end, rst_n and valid lines), times in seconds, of
+# which there must be at least least (what names them). A run can end inside a further window,
+# which is left out.
+proc wave::read_sequencer_log {path least what} {
+    set text [read_text $path]
+    set sizes {gate_start 3 gate_end 4 rst_n 3 valid 3}
+    set modes {0 low 1 high low low high high}
+    set windows {}
+    set open {}
+    set line 0
+    foreach row [split $text \n] {
+        incr line
+        set fields [regexp -all -inline {\S+} $row]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set kind [lindex $fields 0]
+        if {![dict exists $sizes $kind] || [llength $fields] != [dict get $sizes $kind]
+                || ![is_number [lindex $fields 1]]} {
+            error "$path: line $line: cannot read \"$row\""
+        }
+        set time [expr {1e-9 * [lindex $fields 1]}]
+        set flag [lindex $fields 2]
+        switch -- $kind {
+            rst_n - valid {
+                if {$flag ni {0 1}} {
+                    error "$path: line $line: cannot read \"$row\""
+                }
+                if {$kind eq "valid" && $flag} {
+                    error "$path: line $line: count overflow"
+                }
+                continue
+            }
+        }
+        if {![dict exists $modes $flag]} {
+            error "$path: line $line: unknown mode \"$flag\""
+        }
+        set mode [dict get $modes $flag]
+        if {$kind eq "gate_start"} {
+            if {$open ne {}} {
+                error "$path: line $line: gate_start inside an open window"
+            }
+            set open [list $time $mode]
+            continue
+        }
+        set count [lindex $fields 3]
+        if {![string is digit -strict $count]} {
+            error "$path: line $line: count \"$count\" is not a whole number"
+        }
+        if {$open eq {}} {
+            error "$path: line $line: gate_end without gate_start"
+        }
+        lassign $open start opened
+        if {$opened ne $mode || $time <= $start} {
+            error "$path: line $line: gate_end does not close the $opened window opened at [expr {1e9 * $start}] ns"
+        }
+        lappend windows [dict create start $start end $time mode $mode count [scan $count %lld]]
+        set open {}
+    }
+
+    if {[llength $windows] < $least} {
+        set state [expr {$open ne {} ? "and one without gate_end" : "only"}]
+        error "$path: [llength $windows] complete windows $state, expected $what"
+    }
+    return $windows
+}
+
+
 # Expected count, f(fout) times the gate, or the edge count below two edges
 proc wave::expected_count {edges start end} {
     set inside [lrange $edges [index_at $edges $start] [index_at $edges $end]-1]

@@ -70,8 +70,8 @@ the table. These are the decks, netlists and seeds that `signoff run` in `make c
 | Push residual share | 1.49 | 2.97 | 1.91 | | push | at most 1 |
 | Ripple spur low, high (dBc) | -79.5, -72.6 | -75.0, -69.4 | -73.5, -67.3 | -81.6, -74.8 | spur | -40 |
 | Cell current change over 1.62 to 1.98 V (%), schematic | 0.52 | 0.66 | 0.57 | 0.46 | bias | 1, own row |
-| Phase noise at 1 MHz, low, high (dBc/Hz, Leeson estimate) | -121.6, -119.6 | -123.2, -119.6 | -122.9, -117.9 | -119.7, -120.5 | noise | -115 high, stretch |
-| Model ratio against the transistors (%) | 0.085 | 0.111 | 0.074 | 0.121 | model | 0.2 |
+| Phase noise at 1 MHz, low, high (dBc/Hz, Leeson estimate, schematic cell in the extracted tank) | -121.6, -119.6 | -123.2, -119.6 | -122.9, -117.9 | -119.7, -120.5 | noise | -115 high, stretch |
+| Model ratio against the transistors (%), model against the extracted core | 0.085 | 0.111 | 0.074 | 0.121 | model | 0.2 |
 
 The rows that the specification holds on the extracted core, beside the same benches on the
 schematic (`signoff sim signoff/furtwin.toml tank spur --schematic --corner CORNER`). The
