@@ -354,6 +354,6 @@ Time steps below the data file's resolution
 A rerun of make model-count stopped in its measurement with a time that did not increase in the
 data file. Around the co-simulated sequencer's events ngspice took steps of a few attoseconds,
 which the 12 digits of the file could not tell apart at 3 us. The deck now writes 15 digits. The
-same deck, with the same model card under another path, also gave a count one higher in one
-window than an earlier run, and a different number of steps, so the record is reproducible to
+deck, with the same model card under another path, also gave a count one lower in one window
+than the earlier run with 12 digits, and a different number of steps, so the record is reproducible to
 within one count, not exactly. Why the steps differ was not found.
