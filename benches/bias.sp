@@ -22,7 +22,8 @@ vtp tail_p 0 0.35
 vts tail_s 0 0.35
 vdb div_bias 0 1.0
 
-xtail iref en code0 code1 code2 tail_p tail_s nbias vcn div_bias vdd 0 tail_mirror
+xtail iref en code0 code1 code2 tail_p tail_s nbias vcn div_bias ireg vgn vdd 0 tail_mirror
+rireg vdd ireg 10k
 xwell nbias vcn vbp vgn vdd 0 well_bias
 
 .control

@@ -27,7 +27,8 @@ rdiv vdd div_bias 10k
 rcp pp pn 2.9
 rcs sp sn 2.9
 
-xcore pp pn sp sn iref en code0 code1 code2 mode div_bias vdd 0 core
+xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vdd 0 core
+rireg vdd ireg 10k
 
 .control
 set num_threads=1

@@ -10,7 +10,8 @@ ven en 0 {vdd}
 rc2 vdd code2 1k
 rc1 code1 0 1k
 rc0 code0 0 1k
-xtail iref en code0 code1 code2 tail_p tail_s nbias vcn div_bias vdd 0 tail_mirror
+xtail iref en code0 code1 code2 tail_p tail_s nbias vcn div_bias ireg vgn vdd 0 tail_mirror
+rireg vdd ireg 10k
 xwell nbias vcn vbp vgn vdd 0 well_bias
 rdiv div_bias vdd 10k
 

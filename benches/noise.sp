@@ -28,7 +28,8 @@ vmode modes 0 {modesel*vdd}
 rmode modes mode 200
 
 * oscillator in the selected mode, for the amplitude, frequency and common mode
-xcore pp pn sp sn iref en code0 code1 code2 mode div_bias vdd 0 core
+xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vdd 0 core
+rireg vdd ireg 10k
 xtr pp pn sp sn transformer
 ikick pn pp pwl(0 0 5.003n 0 5.023n 36u 5.103n 36u 5.123n 0)
 rdiv div_bias vdd 10k
@@ -36,7 +37,8 @@ rdiv div_bias vdd 10k
 * gm cell with its own bias and its tank shorted, for the noise current
 * The short is a 0 V source read through a 1 ohm CCVS, which makes no noise of its own. A 1 ohm
 * resistor there adds 4kT/1 ohm, about 40 times the noise of the cell itself.
-xtail2 iref2 vdd code0 code1 code2 tail2 tail2s nbias2 vcn2 div2 vdd 0 tail_mirror
+xtail2 iref2 vdd code0 code1 code2 tail2 tail2s nbias2 vcn2 div2 ireg2 vgn2 vdd 0 tail_mirror
+rireg2 vdd ireg2 10k
 xwell2 nbias2 vcn2 vbp2 vgn2 vdd 0 well_bias
 xcell2 p2 n2 tail2 vbp2 vgn2 vdd 0 gm_cell
 xload2 p2s n2s tail2s vbp2 vgn2 vdd 0 gm_cell

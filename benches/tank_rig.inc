@@ -37,7 +37,8 @@ rc0l code0 0 {code0bit > 0.5 ? 1g : 1k}
 vmode modes 0 {modesel*vdd}
 rmode modes mode 200
 
-xcore pp pn sp sn iref en code0 code1 code2 mode div_bias vdd 0 core
+xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vdd 0 core
+rireg vdd ireg 10k
 xtr tpp tpn tsp tsn transformer b={bead}
 
 * tank leads, 0.05 ohm each: the budget for stacked met4 and met5 from the coil to the core
