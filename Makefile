@@ -32,9 +32,10 @@ flow:
 
 logic: logic-bench flow
 
-# whole macro at typical, both modes
-typ: build/logic/sequencer_cosim.vvp
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt --samples 0 --out build/typ > build/typ.log
+# whole macro at typical, both modes, on the extracted core
+typ: $(LOGIC) core-netlist
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --samples 0 --out build/typ > build/typ.log \
+		|| { cat build/typ.log; exit 1; }
 	@grep -E '^(f_low_ghz|f_high_ghz|ratio|amp_low_mv|amp_high_mv|count_low|count_high|div_low|div_high|p_low_mw|p_high_mw) ' \
 		build/typ/spec/macro/tt/post.log build/typ/spec/macro/tt/run.log -h
 

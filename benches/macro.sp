@@ -97,7 +97,7 @@ let p_high_mw = phigh*1e3
 echo "p_low_mw = $&p_low_mw"
 echo "p_high_mw = $&p_high_mw"
 
-* the same split by supply, core on vdd and the divider chain on vdiv
+* the same split by supply, the core and its regulator on vdd and the divider chain on vdiv
 let pcore = -i(vsup)*v(vsupply)
 meas tran pcore_low avg pcore from=700n to=1140n > /dev/null
 meas tran pcore_high avg pcore from=1250n to=1680n > /dev/null

@@ -1,4 +1,5 @@
 * furtwin noise: phase noise of both modes at 1 MHz, Leeson estimate from .noise of the gm cell
+.include cells/core_regulator.spice
 .include cells/core.spice
 .include cells/transformer.spice
 .include cells/gm_cell.spice
@@ -6,17 +7,22 @@
 .include cells/tail_mirror.spice
 .include cells/well_bias.spice
 
-.param modesel=1
+.param modesel=1 vcore_level=1.5
 
 * supplies through 0.2 ohm of package and grid
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 0.2
 
-* 50 uA references with 1 Mohm of output resistance
+* core supply of the oscillator and the noise cell, set to the regulator's output
+vcs vcore 0 {vcore_level}
+
+* 50 uA references with 10 Mohm of output resistance
 iref vdd iref 50u
 rref vdd iref 10meg
 iref2 vdd iref2 50u
 rref2 vdd iref2 10meg
+iref3 vdd iref3 50u
+rref3 vdd iref3 10meg
 
 * en at 5.003 ns, mid code, selected mode
 ven ens 0 pwl(0 0 5.003n 0 5.103n {vdd})
@@ -27,8 +33,15 @@ rc0 code0 0 1k
 vmode modes 0 {modesel*vdd}
 rmode modes mode 200
 
+* regulator with a core as its load, each coil held by its 2.8 ohm, for vcore and its noise
+xreg ireg3 vreg vdd 0 core_regulator
+xload3 rpp rpn rsp rsn iref3 en code0 code1 code2 mode div3 ireg3 vreg 0 core
+rcp3 rpp rpn 2.9
+rcs3 rsp rsn 2.9
+rdiv3 div3 vdd 10k
+
 * oscillator in the selected mode, for the amplitude, frequency and common mode
-xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vdd 0 core
+xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vcore 0 core
 rireg vdd ireg 10k
 xtr pp pn sp sn transformer
 ikick pn pp pwl(0 0 5.003n 0 5.023n 36u 5.103n 36u 5.123n 0)
@@ -37,11 +50,11 @@ rdiv div_bias vdd 10k
 * gm cell with its own bias and its tank shorted, for the noise current
 * The short is a 0 V source read through a 1 ohm CCVS, which makes no noise of its own. A 1 ohm
 * resistor there adds 4kT/1 ohm, about 40 times the noise of the cell itself.
-xtail2 iref2 vdd code0 code1 code2 tail2 tail2s nbias2 vcn2 div2 ireg2 vgn2 vdd 0 tail_mirror
+xtail2 iref2 vcore code0 code1 code2 tail2 tail2s nbias2 vcn2 div2 ireg2 vgn2 vcore 0 tail_mirror
 rireg2 vdd ireg2 10k
-xwell2 nbias2 vcn2 vbp2 vgn2 vdd 0 well_bias
-xcell2 p2 n2 tail2 vbp2 vgn2 vdd 0 gm_cell
-xload2 p2s n2s tail2s vbp2 vgn2 vdd 0 gm_cell
+xwell2 nbias2 vcn2 vbp2 vgn2 vcore 0 well_bias
+xcell2 p2 n2 tail2 vbp2 vgn2 vcore 0 gm_cell
+xload2 p2s n2s tail2s vbp2 vgn2 vcore 0 gm_cell
 vshort p2 n2 0
 hsense isense 0 vshort 1
 rshorts p2s n2s 1
@@ -54,7 +67,7 @@ rin nin 0 1
 * The tank nodes take the running common mode through 1 Mohm, set by alter before each .ac.
 vcml cml 0 1.1
 xtrl lpp lpn lsp lsn transformer
-xgl lpp lpn lsp lsn 0 vdd 0 mode_gates
+xgl lpp lpn lsp lsn 0 vcore 0 mode_gates
 rcl1 lpp cml 1meg
 rcl2 lpn cml 1meg
 rcl3 lsp cml 1meg
@@ -64,7 +77,7 @@ ils lsn lsp dc 0 ac 1
 
 vcmh cmh 0 1.1
 xtrh hpp hpn hsp hsn transformer
-xgh hpp hpn hsp hsn vdd vdd 0 mode_gates
+xgh hpp hpn hsp hsn vcore vcore 0 mode_gates
 rch1 hpp cmh 1meg
 rch2 hpn cmh 1meg
 rch3 hsp cmh 1meg
@@ -83,10 +96,32 @@ set stops = ( 120n 80n )
 set edges = ( 50n 40n )
 set windows = ( 100n 60n )
 
-* amplitude, frequency and common mode of each running mode
+* regulator output and its noise density at the offset, with en low as at the operating point
+op
+let vcore_v = v(vreg)
+echo "vcore_v = $&vcore_v"
+set vcore_centre = "$&vcore_v"
+let vcore_up = vcore_v + 20m
+set vcore_up = "$&vcore_up"
+echo "vcore_step_v = 0.02"
+noise v(vreg) vin lin 1 1meg 1meg
+let vn = onoise_spectrum
+echo "vcore_noise_v = $&vn"
+delete all
+
+* amplitude, frequency and common mode of each running mode at the regulator's output, and the
+* frequency again 20 mV above it for the slope that turns the regulator's noise into FM
 foreach k 1 2
 set mode = $modes[$k]
 alterparam modesel = $selects[$k]
+foreach up 0 1
+if $up = 0
+  alterparam vcore_level = $vcore_centre
+  set tag = ""
+else
+  alterparam vcore_level = $vcore_up
+  set tag = "_up"
+end
 reset
 save v(pp) v(pn)
 tran 4p $stops[$k] 0 4p
@@ -95,19 +130,24 @@ let vc = (v(pp) + v(pn))/2
 meas tran t1 when vd=0 rise=20 from=$edges[$k] > /dev/null
 meas tran t2 when vd=0 rise=80 from=$edges[$k] > /dev/null
 let f0_hz = 60/(t2 - t1)
-meas tran vmax max vd from=$windows[$k] to=$stops[$k] > /dev/null
-meas tran vmin min vd from=$windows[$k] to=$stops[$k] > /dev/null
-meas tran vcm avg vc from=$windows[$k] to=$stops[$k] > /dev/null
-let amp_v = (vmax - vmin)/2
-echo "f0_{$mode}_hz = $&f0_hz"
-echo "amp_{$mode}_v = $&amp_v"
-echo "cm_{$mode}_v = $&vcm"
-set f0_{$mode} = "$&f0_hz"
-set cm_{$mode} = "$&vcm"
+echo "f0_{$mode}{$tag}_hz = $&f0_hz"
+if $up = 0
+  meas tran vmax max vd from=$windows[$k] to=$stops[$k] > /dev/null
+  meas tran vmin min vd from=$windows[$k] to=$stops[$k] > /dev/null
+  meas tran vcm avg vc from=$windows[$k] to=$stops[$k] > /dev/null
+  let amp_v = (vmax - vmin)/2
+  echo "amp_{$mode}_v = $&amp_v"
+  echo "cm_{$mode}_v = $&vcm"
+  set f0_{$mode} = "$&f0_hz"
+  set cm_{$mode} = "$&vcm"
+end
+end
 end
 
 * The transient's save list would leave the .ac and .noise plots empty, so it is dropped first.
 delete all
+alterparam vcore_level = $vcore_centre
+reset
 
 * loss of each passive tank at its running frequency and common mode
 alter vcml dc = $cm_low

@@ -1,4 +1,4 @@
-* furtwin push: the tank bench at 1.62, 1.80 and 1.98 V on both supplies
+* furtwin push: the tank bench at 1.62, 1.80 and 1.98 V on vdd and vdiv, the core on its regulator
 .include benches/tank_rig.inc
 
 .control
@@ -19,10 +19,17 @@ foreach k 1 2
 set mode = $modes[$k]
 alterparam modesel = $selects[$k]
 reset
-save v(pp) v(pn)
+save v(pp) v(pn) v(vcore)
 tran 4p $stops[$k] 0 4p
 let vd = v(pp) - v(pn)
 wrdata push_{$mode}_{$vdd}.dat vd
+
+* core supply over the measurement window
+let vcore_run = -1
+meas tran vcore_run avg v(vcore) from=85n to=$stops[$k] > /dev/null
+let vcore_mv = vcore_run*1e3
+set tag = `echo $vdd | tr . p`
+echo "vcore_{$mode}_{$tag}_mv = $&vcore_mv"
 end
 end
 

@@ -18,7 +18,7 @@ foreach k 1 2
 set mode = $modes[$k]
 alterparam modesel = $selects[$k]
 reset
-save v(pp) v(pn) v(sp) v(sn) i(vsup) v(vdd) v(xcore.tail_p) v(xcore.tail_s)
+save v(pp) v(pn) v(sp) v(sn) i(vsup) v(vcore) v(xcore.tail_p) v(xcore.tail_s)
 + v(xcore.vgn) v(xcore.vbp) v(xcore.nbias)
 + v(xcore.xgate.bnl) v(xcore.xgate.bnh) v(xcore.xgate.bpl) v(xcore.xgate.bph)
 tran 4p $stops[$k] 0 4p
@@ -27,7 +27,7 @@ tran 4p $stops[$k] 0 4p
 let vd = v(pp) - v(pn)
 let tail_p = v(xcore.tail_p)
 let tail_s = v(xcore.tail_s)
-wrdata tank_{$mode}.dat vd pp pn sp sn vdd tail_p tail_s
+wrdata tank_{$mode}.dat vd pp pn sp sn vcore tail_p tail_s
 
 * anti-symmetric part of the kick 0.3 ns after en, where the tails are up (bias bench)
 let vanti = abs((v(pp) - v(pn)) - (v(sp) - v(sn)))/2
@@ -40,12 +40,12 @@ meas tran vtail avg v(xcore.tail_p) from=60n to=100n > /dev/null
 let vtail_mv = vtail*1e3
 echo "vtail_{$mode}_mv = $&vtail_mv"
 
-* bias settling: end of the last 2 ns window whose mean is 1 mV off the end value, for vgn,
-* vdd - vbp and the gate line; the means hide the tank's second harmonic on these nodes
+* bias settling: end of the last 2 ns window whose mean is 1 mV off the end value, for vcore,
+* vgn, vcore - vbp and the gate line; the means hide the tank's second harmonic on these nodes
 let stop = $stops[$k]
 let tail_start = stop - 10n
 let worst = 5.003e-9
-foreach node v(xcore.vgn) v(vdd)-v(xcore.vbp) v(xcore.nbias)
+foreach node v(vcore) v(xcore.vgn) v(vcore)-v(xcore.vbp) v(xcore.nbias)
   let level = $node
   meas tran vend avg level from=$&tail_start to=$&stop > /dev/null
   let from = 5.003e-9
@@ -74,7 +74,7 @@ let bn = (v(xcore.xgate.bnl) + v(xcore.xgate.bnh) + abs(v(xcore.xgate.bnl) - v(x
 let bp = (v(xcore.xgate.bpl) + v(xcore.xgate.bph) - abs(v(xcore.xgate.bpl) - v(xcore.xgate.bph)))/2
 let fwdn = bn - lowest
 let fwdp = highest - bp
-let fwdr = (highest - v(vdd) - lowest + abs(highest - v(vdd) + lowest))/2
+let fwdr = (highest - v(vcore) - lowest + abs(highest - v(vcore) + lowest))/2
 meas tran fwd1 max fwdn from=10n > /dev/null
 meas tran fwd2 max fwdp from=10n > /dev/null
 meas tran fwd3 max fwdr from=10n > /dev/null

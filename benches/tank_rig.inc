@@ -1,4 +1,5 @@
 * tank rig: core, transformer and the divider's first stages, en at 5.003 ns with a 1 mV kick
+.include cells/core_regulator.spice
 .include cells/core.spice
 .include cells/transformer.spice
 .include cells/gm_cell.spice
@@ -37,8 +38,8 @@ rc0l code0 0 {code0bit > 0.5 ? 1g : 1k}
 vmode modes 0 {modesel*vdd}
 rmode modes mode 200
 
-xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vdd 0 core
-rireg vdd ireg 10k
+xreg ireg vcore vdd 0 core_regulator
+xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vcore 0 core
 xtr tpp tpn tsp tsn transformer b={bead}
 
 * tank leads, 0.05 ohm each: the budget for stacked met4 and met5 from the coil to the core

@@ -1,7 +1,8 @@
-* furtwin: core, transformer, divider chain with its dummy, and the output buffer
+* furtwin: core and its regulator, transformer, divider chain with its dummy, and the output buffer
 .subckt furtwin iref en code0 code1 code2 mode fout vdd vdiv vss b=0 vn=0 tn=0
 
-xcore pp pn sp sn iref en code0 code1 code2 mode div_bias vdd vss core
+xreg ireg vcore vdd vss core_regulator
+xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vcore vss core
 xtr tpp tpn tsp tsn transformer b={b} vn={vn} tn={tn}
 
 * tank leads, 0.05 ohm each: the budget for stacked met4 and met5 from the coil to the core

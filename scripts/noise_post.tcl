@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Noise bench figures: Leeson estimate at 1 MHz and the floor of a 1 s count, both modes
+# Noise bench figures: Leeson estimate at 1 MHz with the regulator's FM term, and the floor of a
+# 1 s count, both modes
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
@@ -39,7 +40,7 @@ close $channel
 
 set problems {}
 foreach mode {low high} {
-    foreach name [list f0_${mode}_hz amp_${mode}_v g_${mode}_s in2_${mode}_cell] {
+    foreach name [list f0_${mode}_hz f0_${mode}_up_hz amp_${mode}_v g_${mode}_s in2_${mode}_cell] {
         set pattern "\n$name = (\\S+)"
         if {![regexp $pattern $text -> value] || ![string is double -strict $value] || $value <= 0} {
             lappend problems "run.log has no positive $name"
@@ -47,6 +48,13 @@ foreach mode {low high} {
         }
         set figure($name) $value
     }
+}
+foreach name {vcore_v vcore_step_v vcore_noise_v} {
+    if {![regexp "\n$name = (\\S+)" $text -> value] || ![string is double -strict $value] || $value <= 0} {
+        lappend problems "run.log has no positive $name"
+        continue
+    }
+    set figure($name) $value
 }
 foreach problem $problems {
     puts stderr "noise_post: $problem"
@@ -71,7 +79,17 @@ foreach mode {low high} {
     set rp [expr {1.0 / $figure(g_${mode}_s)}]
     set q [expr {$rp / ($omega * $inductance($mode))}]
     set noise [expr {$figure(in2_${mode}_cell) + 4.0 * $boltzmann * $kelvin / $rp}]
-    set phase_noise [wave::leeson $noise $rp $frequency $q $offset $figure(amp_${mode}_v)]
+    set leeson [wave::leeson $noise $rp $frequency $q $offset $figure(amp_${mode}_v)]
+
+    # The regulator's output noise modulates the frequency through the slope of frequency
+    # against vcore. A slope of exactly zero means the deck's second measure failed.
+    set slope [expr {($figure(f0_${mode}_up_hz) - $frequency) / $figure(vcore_step_v)}]
+    if {$slope == 0.0} {
+        puts stderr "noise_post: the $mode mode gives the same frequency at both core supplies"
+        exit 1
+    }
+    set supply [wave::supply_fm $slope $figure(vcore_noise_v) $offset]
+    set phase_noise [wave::add_dbc $leeson $supply]
 
     # Floor of a 1 s count: one count of f/32 over the gate, and the spread of the mean frequency
     # over the gate from the white frequency noise behind the Leeson figure. The oscillator's
@@ -82,6 +100,9 @@ foreach mode {low high} {
     wave::figure rp_${mode}_ohm $rp %.2f
     wave::figure q_${mode} $q %.3f
     wave::figure q_coil_${mode} [expr {$omega * $inductance($mode) / $resistance}] %.3f
+    wave::figure pn_leeson_${mode}_dbc $leeson %.2f
+    wave::figure vcore_slope_${mode}_ppm_mv [expr {1e3 * $slope / $frequency}] %.3f
+    wave::figure pn_supply_${mode}_dbc $supply %.2f
     wave::figure pn_${mode}_dbc $phase_noise %.2f
     wave::figure count_quant_${mode}_ppb [expr {1e9 * $quantisation}] %.2f
     wave::figure count_noise_${mode}_ppb [expr {1e9 * $deviation}] %.3f

@@ -28,10 +28,10 @@ proc startup {times vd en_time mode} {
     error "no peak above 300 mV in the $mode mode"
 }
 
-# Tank common mode, least pair Vds over the tails and least pair Vsd under vdd, over a window
+# Tank common mode, least pair Vds over the tails and least pair Vsd under vcore, over a window
 proc pair_margins {data from to} {
     set times [wave::column $data time]
-    foreach name {pp pn sp sn vdd tail_p tail_s} {
+    foreach name {pp pn sp sn vcore tail_p tail_s} {
         set $name [wave::column $data $name]
     }
     set common [lmap a $pp b $pn c $sp d $sn {expr {($a + $b + $c + $d) / 4.0}}]
@@ -41,7 +41,7 @@ proc pair_margins {data from to} {
         [lmap drain $sp tail $tail_s {expr {$drain - $tail}}] \
         [lmap drain $sn tail $tail_s {expr {$drain - $tail}}]]
     set pmos [lmap drain [list $pp $pn $sp $sn] {
-        lmap value $drain supply $vdd {expr {$supply - $value}}
+        lmap value $drain supply $vcore {expr {$supply - $value}}
     }]
     dict create common [wave::window_mean $times $common $from $to] \
         vds [wave::window_min $times $nmos $from $to] \

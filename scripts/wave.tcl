@@ -819,6 +819,31 @@ proc wave::leeson {noise rp f0 q offset amplitude} {
     expr {10.0 * log10($noise * $rp * $rp * $gain * $gain / ($amplitude * $amplitude))}
 }
 
+# Phase noise in dBc/Hz from a supply's noise density (V/sqrt(Hz)) through the oscillator's
+# frequency slope against that supply (Hz/V), narrowband FM at one offset
+proc wave::supply_fm {slope noise offset} {
+    if {![string is double -strict $slope] || $slope == 0.0} {
+        error "supply FM: slope must be a non-zero number, not \"$slope\""
+    }
+    foreach {name value} [list noise $noise offset $offset] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "supply FM: $name must be a positive number, not \"$value\""
+        }
+    }
+    # S_phi = (K v_n / fm)^2, and L is half of it.
+    expr {20.0 * log10(abs($slope) * $noise / (sqrt(2.0) * $offset))}
+}
+
+# Sum of two phase-noise figures in dBc/Hz
+proc wave::add_dbc {first second} {
+    foreach value [list $first $second] {
+        if {![string is double -strict $value]} {
+            error "add dBc: \"$value\" is not a number"
+        }
+    }
+    expr {10.0 * log10(pow(10.0, $first / 10.0) + pow(10.0, $second / 10.0))}
+}
+
 # Relative frequency error of one count of the divided output over a gate
 proc wave::count_quantisation {frequency divide gate} {
     foreach {name value} [list frequency $frequency divide $divide gate $gate] {

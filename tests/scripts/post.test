@@ -25,7 +25,7 @@ proc write_vd {folder name times values} {
 
 # Tank record: pp and pn swing vd about their common mode, sp and sn scale times vd about theirs
 proc write_tank {folder name times vd args} {
-    set options [dict merge {common_p 1.20 common_s 1.24 scale 1.2 tail_p 0.55 tail_s 0.45 vdd 1.8} $args]
+    set options [dict merge {common_p 1.20 common_s 1.24 scale 1.2 tail_p 0.55 tail_s 0.45 vcore 1.8} $args]
     set common_p [dict get $options common_p]
     set common_s [dict get $options common_s]
     set scale [dict get $options scale]
@@ -34,10 +34,10 @@ proc write_tank {folder name times vd args} {
         [lmap v $vd {expr {$common_p - 0.5 * $v}}] \
         [lmap v $vd {expr {$common_s + 0.5 * $scale * $v}}] \
         [lmap v $vd {expr {$common_s - 0.5 * $scale * $v}}]]
-    foreach node {vdd tail_p tail_s} {
+    foreach node {vcore tail_p tail_s} {
         lappend columns [lrepeat [llength $times] [dict get $options $node]]
     }
-    signals::write [file join $folder $name] {time vd pp pn sp sn vdd tail_p tail_s} $columns
+    signals::write [file join $folder $name] {time vd pp pn sp sn vcore tail_p tail_s} $columns
 }
 
 # Start-up as in signals::startup, on a linear chirp f (1 + slope (t - en))
@@ -76,7 +76,7 @@ test tank-1 {both modes} -body {
 } -result {0 1 1 1 1 1 1 1}
 
 # Low mode: Vds 1.20 - 0.30 - 0.55 on the primary against 1.24 - 0.36 - 0.45 on the secondary,
-# Vsd 1.8 - 1.50 against 1.8 - 1.60. High mode: 1.20 - 0.175 - 0.55 against 1.24 - 0.21 - 0.45,
+# Vsd under vcore, 1.8 - 1.50 against 1.8 - 1.60. High mode: 1.20 - 0.175 - 0.55 against 1.24 - 0.21 - 0.45,
 # and 1.8 - 1.375 against 1.8 - 1.45.
 test tank-1b {common mode, pair margins and drift} -body {
     set result [signals::run_post tank_post.tcl $tank 5e-9 40e-9]
