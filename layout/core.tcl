@@ -632,7 +632,7 @@ proc mode_gates {} {
     }
     # the damping resistors are drawn as two halves in series
     set damping_w 4
-    set damping_l 16
+    set damping_l 14
     set sense_l 5.25
     set well_l 10
 
@@ -868,7 +868,7 @@ proc well_bias {} {
     }
     set replica {xrep nfet 24 0.15 4}
     set vbp_res {2.85 2.9}
-    set replica_res {2.85 1.1}
+    set replica_res {5.73 1.1}
     set filter_res {0.35 175}
     set vbp_cap 30
     # 40 x 40 um is over the generator's limit, so the vgn cap is four quarter units
@@ -1005,13 +1005,6 @@ proc channel {y0 nets} {
     return $ys
 }
 
-# Tail mirror: reference, turn-around, gate line, switch drives and the tails of both cells
-#
-# Rows from the bottom: the switch logic (PMOS over NMOS, each column one gate), the PMOS
-# turn-around, the cascoded reference and small sinks with the cascode bias, the common
-# centroid tail array, and the drain switches. Nets that span rows run on metal 3 spines at
-# both sides; tail_p, tail_s, nbias and vcn leave at the north edge, the inputs, iref,
-# div_bias and the supplies at the south edge.
 # Places the devices of one row of the tail array, centred on their column
 proc place_row {slots row pitch y} {
     set placed {}
@@ -1027,6 +1020,13 @@ proc place_row {slots row pitch y} {
     return $placed
 }
 
+# Tail mirror: reference, turn-around, gate line, switch drives and the tails of both cells
+#
+# Rows from the bottom: the switch and steering logic (PMOS over NMOS, each column one gate),
+# the PMOS turn-around, the cascoded reference and small sinks with the cascode bias, the
+# common centroid tail array, and the drain switches with the dummy followers at the row ends.
+# Nets that span rows run on metal 3 spines at both sides; tail_p, tail_s, nbias, vcn and vgn
+# leave at the north edge, the inputs, iref, div_bias, ireg and the supplies at the south edge.
 proc tail_mirror {} {
     # tail units: every group is drawn as units of 80/1 um with 4 fingers of 20 um
     set unit {80 1 4}
@@ -1036,6 +1036,7 @@ proc tail_mirror {} {
     set master {xmaster nfet 80 1 4}
     set reference {xref nfet 8 1 1}
     set switches {b {30 0.15 4} 0 {15 0.15 2} 1 {30 0.15 4} 2 {60 0.15 8}}
+    set follower {200 0.15 40}
     # PMOS turn-around: each device is drawn as four units in parallel, with 20 um fingers so
     # that no p-diffusion lies more than 15 um from an n-tap (the schematic's 40 um fail LU.3)
     set turn_w 1600
@@ -1044,37 +1045,48 @@ proc tail_mirror {} {
     set turn_finger 20.0
     set cascode_bias {xcp pfet 100 4 4}
     set small {
-        {xksp nfet 4 0.15 1} {xkp nfet 32 1 4} {xdiv nfet 16 1 2} {xup nfet 41.8 1 4}
-        {xupc nfet 41.8 0.5 4} {xrefc nfet 8 0.5 1} {xcn nfet 1 1.5 1} {xks nfet 32 1 4}
-        {xkss nfet 4 0.15 1}
+        {xksp nfet 4 0.15 1} {xkp nfet 32 1 4} {xdiv nfet 16 1 2} {xreg nfet 32 1 4}
+        {xup nfet 41.8 1 4} {xupc nfet 41.8 0.5 4} {xrefc nfet 8 0.5 1} {xcn nfet 1 1.5 1}
+        {xks nfet 32 1 4} {xkss nfet 4 0.15 1}
     }
     set cascode_res_l 2
     # 100 um start-up resistor, drawn as eight parts in series
     set start_res_l 100
     set start_res_parts 8
-    set cancel_caps {xkcb 7.9 enb xkc0 5.5 n0 xkc1 7.9 n1 xkc2 11.3 n2}
+    # each column: PMOS, NMOS, their input and output, the NMOS source, and for a NAND's lower
+    # NMOS the stack node that its drain goes to
     set logic {
         {xbn1 pfet 4 0.15 1 xbn2 nfet 2 0.15 1 en enb vss}
         {xbp1 pfet 16 0.15 2 xbp2 nfet 8 0.15 2 enb gb vss}
         {xa0p1 pfet 4 0.15 1 xa0n1 nfet 4 0.15 1 en n0 a0}
-        {xa0p2 pfet 4 0.15 1 xa0n2 nfet 4 0.15 1 code0 n0 vss}
+        {xa0p2 pfet 4 0.15 1 xa0n2 nfet 4 0.15 1 code0 n0 vss a0}
         {xi0p pfet 8 0.15 2 xi0n nfet 4 0.15 1 n0 g0 vss}
         {xa1p1 pfet 4 0.15 1 xa1n1 nfet 4 0.15 1 en n1 a1}
-        {xa1p2 pfet 4 0.15 1 xa1n2 nfet 4 0.15 1 code1 n1 vss}
+        {xa1p2 pfet 4 0.15 1 xa1n2 nfet 4 0.15 1 code1 n1 vss a1}
         {xi1p pfet 16 0.15 2 xi1n nfet 8 0.15 2 n1 g1 vss}
         {xa2p1 pfet 4 0.15 1 xa2n1 nfet 4 0.15 1 en n2 a2}
-        {xa2p2 pfet 4 0.15 1 xa2n2 nfet 4 0.15 1 code2 n2 vss}
+        {xa2p2 pfet 4 0.15 1 xa2n2 nfet 4 0.15 1 code2 n2 vss a2}
         {xi2p pfet 24 0.15 4 xi2n nfet 12 0.15 2 n2 g2 vss}
+        {xhbp pfet 16 0.15 2 xhbn nfet 8 0.15 2 gb hb vss}
+        {xm0p1 pfet 4 0.15 1 xm0n1 nfet 4 0.15 1 enb m0 b0}
+        {xm0p2 pfet 4 0.15 1 xm0n2 nfet 4 0.15 1 code0 m0 vss b0}
+        {xh0p pfet 8 0.15 2 xh0n nfet 4 0.15 1 m0 h0 vss}
+        {xm1p1 pfet 4 0.15 1 xm1n1 nfet 4 0.15 1 enb m1 b1}
+        {xm1p2 pfet 4 0.15 1 xm1n2 nfet 4 0.15 1 code1 m1 vss b1}
+        {xh1p pfet 16 0.15 2 xh1n nfet 8 0.15 2 m1 h1 vss}
+        {xm2p1 pfet 4 0.15 1 xm2n1 nfet 4 0.15 1 enb m2 b2}
+        {xm2p2 pfet 4 0.15 1 xm2n2 nfet 4 0.15 1 code2 m2 vss b2}
+        {xh2p pfet 24 0.15 4 xh2n nfet 12 0.15 2 m2 h2 vss}
     }
 
     load tail_mirror -quiet
     set x 116.0
-    foreach net {gb g0 g1 g2 enb n0 n1 n2 nbias pu rs iref tail_p dbp d0p d1p d2p vdd} {
+    foreach net {gb g0 g1 g2 hb h0 h1 h2 enb nbias pu rs iref tail_p dbp d0p d1p d2p vdd} {
         set spine($net) [expr {-$x}]
         set x [expr {$x + 1.0}]
     }
     set x 96.0
-    foreach net {en code0 code1 code2 div_bias vcn vss tail_s dbs d0s d1s d2s} {
+    foreach net {en code0 code1 code2 div_bias ireg vcn vss tail_s dbs d0s d1s d2s vgn} {
         set spine($net) $x
         set x [expr {$x + 1.0}]
     }
@@ -1088,14 +1100,16 @@ proc tail_mirror {} {
     set x -80.0
     set columns {}
     foreach entry $logic {
-        lassign $entry pname pkind pw pl pnf nname nkind nw nl nnf input output source
+        lassign $entry pname pkind pw pl pnf nname nkind nw nl nnf input output source stack
         set nmos [mos $nkind $nname $nw $nl $nnf $x $y_n]
-        lappend columns [list $nmos $input $output $source]
+        lappend columns [list $nmos $input $output $source $stack]
         set x [expr {max([edge [dict get $nmos box] e], $x + [mos_width $pl $pnf]) + 2.0}]
     }
     set n_top [top_of [lmap column $columns {lindex $column 0}]]
-    set y_mid [channel $n_top {a0 a1 a2 en code0 code1 code2 enb gb n0 n1 n2 g0 g1 g2}]
-    set y_p [expr {[dict get $y_mid g2] + 1.5}]
+    # The stack nodes sit under the outputs, since a NAND's lower NMOS and its PMOS leave
+    # their drains at one x, the first upwards and the second downwards.
+    set y_mid [channel $n_top {a0 a1 a2 b0 b1 b2 en code0 code1 code2 enb gb n0 n1 n2 m0 m1 m2 g0 g1 g2 hb h0 h1 h2}]
+    set y_p [expr {[dict get $y_mid h2] + 1.5}]
     set pmos_row {}
     foreach entry $logic column $columns {
         lassign $entry pname pkind pw pl pnf
@@ -1107,7 +1121,7 @@ proc tail_mirror {} {
     set y_c01 [channel $p_top {vdd pu nbias}]
 
     foreach column $columns pmos $pmos_row {
-        lassign $column nmos input output source
+        lassign $column nmos input output source stack
         lappend mid($input) [hook $nmos gate [dict get $y_mid $input]]
         lappend mid($input) [hook $pmos gate [dict get $y_mid $input]]
         # the PMOS drain drops past its own source bar, so its source rises 1 um away
@@ -1118,12 +1132,8 @@ proc tail_mirror {} {
         lappend bottom(vss) [hook $nmos body $y_vss0]
         if {$source eq "vss"} {
             lappend bottom(vss) [hook $nmos source $y_vss0]
-            if {[string match xa?n2 [dict get $nmos name]]} {
-                set stack_net a[string index [dict get $nmos name] 2]
-                lappend mid($stack_net) [hook $nmos drain [dict get $y_mid $stack_net] m2 -0.5]
-            } else {
-                lappend mid($output) [hook $nmos drain [dict get $y_mid $output] m2 -0.5]
-            }
+            set drain [expr {$stack eq "" ? $output : $stack}]
+            lappend mid($drain) [hook $nmos drain [dict get $y_mid $drain] m2 -0.5]
         } else {
             lappend mid($output) [hook $nmos drain [dict get $y_mid $output] m2 -0.5]
             lappend mid($source) [hook $nmos source [dict get $y_mid $source] m2 0.5]
@@ -1177,7 +1187,7 @@ proc tail_mirror {} {
         lappend taps(vdd) $y
     }
 
-    # cascoded reference, turn-around NMOS, divider leg, keep-alive, cascode bias, cancellation caps
+    # cascoded reference, turn-around NMOS, divider and regulator legs, keep-alive, cascode bias
     set y_l2 [expr {[dict get $y_c12 vss] + 1.5}]
     set row2 [mos_row -88.0 $y_l2 2.0 $small]
     foreach device $row2 {
@@ -1192,14 +1202,8 @@ proc tail_mirror {} {
         lappend parts $res
         set x [expr {[edge [dict get $res box] e] + 1.5}]
     }
-    set caps {}
-    foreach {name size net} $cancel_caps {
-        set cap [mim $name $size $size [expr {$x + 0.5}] [expr {$y_l2 + 2.5}]]
-        lappend caps [list $cap $net]
-        set x [expr {[edge [dict get $cap box] e] + 1.5}]
-    }
-    set l2_top [top_of [concat $row2 $parts [lmap entry $caps {lindex $entry 0}]]]
-    set y_uc2 [channel [expr {$l2_top + 2.0}] {dkp dks tail_p tail_s div_bias us iref rs vcn vdd enb n0 n1 n2 nbias vss}]
+    set l2_top [top_of [concat $row2 $parts]]
+    set y_uc2 [channel [expr {$l2_top + 2.0}] {dkp dks tail_p tail_s div_bias ireg us iref rs vcn vdd enb nbias vss}]
 
     foreach {name drain dx_d gate source dx_s} {
         xksp tail_p -0.5 enb dkp 0.5  xkss tail_s -0.5 enb dks 0.5
@@ -1214,7 +1218,7 @@ proc tail_mirror {} {
         lappend c12(vss) [hook $device body [dict get $y_c12 vss]]
     }
     lappend c12(pu) [hook $dev(xupc) drain [dict get $y_c12 pu] m2 -1.5]
-    foreach {name drain gate} {xkp dkp nbias xks dks nbias xdiv div_bias nbias xup us iref xcn vcn vcn} {
+    foreach {name drain gate} {xkp dkp nbias xks dks nbias xdiv div_bias nbias xreg ireg nbias xup us iref xcn vcn vcn} {
         set device $dev($name)
         lappend uc2($drain) [hook $device drain [dict get $y_uc2 $drain]]
         lappend uc2($gate) [hook $device gate [dict get $y_uc2 $gate]]
@@ -1231,11 +1235,6 @@ proc tail_mirror {} {
         set side [expr {$part % 2 ? "south" : "north"}]
         set y [mid [dict get $a $side] y]
         wire m1 0.5 [mid [dict get $a $side] x] $y [mid [dict get $b $side] x] $y
-    }
-    foreach entry $caps {
-        lassign $entry cap net
-        lappend uc2(nbias) [hook_plate $cap top [dict get $y_uc2 nbias] m2 -1.2]
-        lappend uc2($net) [hook_plate $cap bottom [dict get $y_uc2 $net] m2 1.2]
     }
 
     # tail array: row 1 under its channel, row 0 over it
@@ -1323,35 +1322,52 @@ proc tail_mirror {} {
         lappend top0(vss) [hook $device body [dict get $y_top0 vss]]
     }
 
-    # drain switches: primary on the west half, secondary on the east half
+    # drain switches, each group's steering switch beside its tail switch, and the dummy
+    # followers at the row ends: primary on the west half, secondary mirrored on the east half
     set y_sw [expr {[dict get $y_top0 d2] + 1.5}]
-    set west {}
-    set east {}
+    set west [list [list xfp nfet {*}$follower]]
     foreach group {2 1 0 b} {
+        lappend west [list xs${group}pd nfet {*}[dict get $switches $group]]
         lappend west [list xs${group}p nfet {*}[dict get $switches $group]]
     }
-    foreach group {b 0 1 2} {
-        lappend east [list xs${group}s nfet {*}[dict get $switches $group]]
+    set east {}
+    set span [expr {2.0 * ([llength $west] - 1)}]
+    foreach entry [lreverse $west] {
+        lassign $entry name kind w l nf
+        lappend east [lreplace $entry 0 0 [string map {p s} $name]]
+        set span [expr {$span + [mos_width $l $nf]}]
     }
-    set west [mos_row -60.0 $y_sw 2.0 $west]
+    set west [mos_row [expr {-4.0 - $span}] $y_sw 2.0 $west]
     set east [mos_row 4.0 $y_sw 2.0 $east]
     set switch_top [top_of [concat $west $east]]
-    set y_sw_top [channel $switch_top {tail gb g0 g1 g2 vss}]
+    set y_sw_top [channel $switch_top {tail dum gb g0 g1 g2 hb h0 h1 h2 vgn vdd vss}]
     foreach device [concat $west $east] {
         set name [dict get $device name]
+        lappend sw_top(vss) [hook $device body [dict get $y_sw_top vss]]
+        if {[string match xf? $name]} {
+            set cell [string index $name 2]
+            lappend sw_top(vdd) [hook $device drain [dict get $y_sw_top vdd] m2 -3.0]
+            lappend sw_top(dum_$cell) [hook $device source [dict get $y_sw_top dum] m2 3.0]
+            lappend sw_top(vgn) [hook $device gate [dict get $y_sw_top vgn]]
+            continue
+        }
         set group [string index $name 2]
         set cell [string index $name 3]
         lappend switch_d(d$group$cell) [hook $device source [dict get $y_top0 d$group]]
-        lappend sw_top(vss) [hook $device body [dict get $y_sw_top vss]]
-        lappend sw_top(tail_$cell) [hook $device drain [dict get $y_sw_top tail]]
-        lappend sw_top(g$group) [hook $device gate [dict get $y_sw_top g$group]]
+        if {[string index $name 4] eq "d"} {
+            lappend sw_top(dum_$cell) [hook $device drain [dict get $y_sw_top dum]]
+            lappend sw_top(h$group) [hook $device gate [dict get $y_sw_top h$group]]
+        } else {
+            lappend sw_top(tail_$cell) [hook $device drain [dict get $y_sw_top tail]]
+            lappend sw_top(g$group) [hook $device gate [dict get $y_sw_top g$group]]
+        }
     }
 
     # tracks to their spines, or between their own hooks
     foreach {group ys} [list bottom [dict create vss $y_vss0] mid $y_mid c01 $y_c01 cm $y_cm c12 $y_c12 uc2 $y_uc2 top0 $y_top0 sw_top $y_sw_top] {
         foreach net [array names $group] {
             set xs [set ${group}($net)]
-            set y [dict get $ys [expr {[dict exists $ys $net] ? $net : "tail"}]]
+            set y [dict get $ys [expr {[dict exists $ys $net] ? $net : [regsub {_[ps]$} $net {}]}]]
             if {[info exists spine($net)]} {
                 run_to $y $spine($net) $xs
                 via 2 $spine($net) $y
@@ -1384,10 +1400,10 @@ proc tail_mirror {} {
         }
         set low [::tcl::mathfunc::min {*}$taps($net)]
         set high [::tcl::mathfunc::max {*}$taps($net)]
-        if {$net in {iref vdd en code0 code1 code2 div_bias vss}} {
+        if {$net in {iref vdd en code0 code1 code2 div_bias ireg vss}} {
             set low 0
         }
-        if {$net in {tail_p tail_s nbias vcn vdd vss}} {
+        if {$net in {tail_p tail_s nbias vcn vgn vdd vss}} {
             set high $north
         }
         wire m3 0.4 $spine($net) $low $spine($net) $high
@@ -1492,7 +1508,7 @@ proc core {} {
         via 3 $x $bus($net)
     }
     set mirror_ports [dict get $mirror ports]
-    foreach net {tail_p tail_s nbias vcn vdd vss} {
+    foreach net {tail_p tail_s nbias vcn vgn vdd vss} {
         set x [expr {$mirror_dx + [dict get $mirror_ports $net]}]
         wire m3 0.4 $x $mirror_top $x $bus($net)
         via 3 $x $bus($net)
@@ -1519,7 +1535,7 @@ proc core {} {
     }
 
     # pins on the south edge
-    foreach net {iref en code0 code1 code2 div_bias vdd vss} {
+    foreach net {iref en code0 code1 code2 div_bias ireg vdd vss} {
         set x [expr {$mirror_dx + [dict get $mirror_ports $net]}]
         rect m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
         label_at $net metal3 $x 0.5 1

@@ -230,22 +230,26 @@ assembles them. The gm cells are mirror images at the north edge, each pair in i
 n-well (PMOS in the n-well at vbp, NMOS in the isolated p-well on its tail), with the mode-gate
 cell between them and the tank ports on the north edge. The tail units of both cells are
 interleaved in two rows, each group as a cross quad around the master and the reference, with
-shorted dummies at the row ends. The tank leads are stacked metal 4 and metal 5, 24 um wide, and
-the script prints each lead's resistance from its drawn squares: 0.0033 ohm. The benches keep the
+shorted dummies at the row ends. Over the array, each group's steering switch sits beside its
+drain switch, the primary's on the west half and the secondary's mirrored on the east, and the
+two dummy followers close that row at its ends. The regulator leg sits beside the divider leg,
+and ireg is a pin on the south edge with the other inputs. The tank leads are stacked metal 4
+and metal 5, 24 um wide, and the script prints each lead's resistance from its drawn squares:
+0.0033 ohm. The benches keep the
 0.05 ohm budget in each lead at the level above the core.
 
 ![core layout](doc/core_layout.png)
 
 | Figure | Value | Source |
 |---|---|---|
-| Core area | 260.5 x 538.4 um (0.140 mm2) | `make core-gds` |
+| Core area | 260.5 x 553.4 um (0.144 mm2) | `make core-gds` |
 | DRC, KLayout deck and Magic's full rules | 0 errors | `signoff run signoff/core.toml` |
 | LVS against cells/core.spice and its blocks | match | `signoff run signoff/core.toml` |
-| Core supply current at mid code, extracted | 8.22 to 8.38 mA over the corners | row core_supply, core_dc bench |
+| Core supply current at mid code, extracted | 7.71 to 8.14 mA over the corners | row core_supply, core_dc bench |
 
 core is the listed leaf in signoff/furtwin.toml with its layout, so the tank, bead, push, spur
 and macro benches simulate its extraction (capacitance only). Magic writes every finger as its
-own device, about 1,100 in all, which made a tank run ten times slower than the schematic, so
+own device, about 1,300 in all, which made a tank run ten times slower than the schematic, so
 `make core-netlist` merges each device's fingers into one instance with nf set
 (scripts/merge_fingers.tcl), and that netlist is what the benches simulate. The extraction adds
 about 0.5 pF a coil of wiring, and the tank MIMs are sized on it.
