@@ -1,8 +1,8 @@
-* furtwin bias: tail mirror and well bias at 1.62, 1.80 and 1.98 V, tails held at 0.35 V
+* furtwin bias: tail mirror and well bias at 1.62, 1.80 and 1.98 V with the tails held at 0.35 V, and at 1.50 V with 0.22 V
 .include cells/tail_mirror.spice
 .include cells/well_bias.spice
 
-.param supply={vdd}
+.param supply={vdd} vtail=0.35
 
 vsup vdd 0 {supply}
 
@@ -18,8 +18,8 @@ rc1 code1 0 1k
 rc0 code0 0 1k
 
 * tails held where the running cells hold them, divider leg into its PMOS diode
-vtp tail_p 0 0.35
-vts tail_s 0 0.35
+vtp tail_p 0 {vtail}
+vts tail_s 0 {vtail}
 vdb div_bias 0 1.0
 
 xtail iref en code0 code1 code2 tail_p tail_s nbias vcn div_bias ireg vgn vdd 0 tail_mirror
@@ -57,5 +57,16 @@ foreach supply 1.62 1.80 1.98
 end
 let change = vecmax(abs(icells/icells[1] - 1))*100
 echo "icell_change_pct = $&change"
+
+* at 1.50 V with the tails at 0.22 V, where the regulated core runs them at ss_cold
+alterparam supply = 1.50
+alterparam vtail = 0.22
+reset
+tran 50p 100n
+meas tran itail avg i(vtp) from=80n to=100n > /dev/null
+let icell_core = -itail*1e3
+echo "icell_ma_core = $&icell_core"
+let core_change = (icell_core/icells[0] - 1)*100
+echo "icell_core_change_pct = $&core_change"
 .endc
 .end

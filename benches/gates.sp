@@ -1,5 +1,10 @@
 * furtwin gates: on-resistance of each mode-gate set over the channel voltage
+.include cells/core_regulator.spice
+.include cells/core.spice
+.include cells/gm_cell.spice
 .include cells/mode_gates.spice
+.include cells/tail_mirror.spice
+.include cells/well_bias.spice
 .param vch=0.8 modesel=1 pattern=0
 
 * Each set is driven in the pattern of the mode that it damps, 0.5 mV above and below vch, so
@@ -8,12 +13,15 @@
 * difference of the source currents.
 * pattern 0 (high set): pp and sp up, pn and sn down; pattern 1 (low set): pp and sn up
 vsup vdd 0 {vdd}
+
+* the gates run from the regulated core supply
+.include benches/core_supply.inc
 vmode mode 0 {modesel*vdd}
 vpp pp 0 {vch + 0.5m}
 vpn pn 0 {vch - 0.5m}
 vsp sp 0 {vch + 0.5m - 1m*pattern}
 vsn sn 0 {vch - 0.5m + 1m*pattern}
-xgates pp pn sp sn mode vdd 0 mode_gates
+xgates pp pn sp sn mode vreg 0 mode_gates
 
 .control
 set num_threads=1

@@ -1,9 +1,17 @@
 * furtwin loss: mode-selection loss ratio of the passive tank at the running common mode
 .include cells/transformer.spice
+.include cells/core_regulator.spice
+.include cells/core.spice
+.include cells/gm_cell.spice
 .include cells/mode_gates.spice
+.include cells/tail_mirror.spice
+.include cells/well_bias.spice
 .param modesel=0 vcm=1.1 phase=0
 
 vsup vdd 0 {vdd}
+
+* the gates run from the regulated core supply
+.include benches/core_supply.inc
 vmode modes 0 {modesel*vdd}
 rmode modes mode 200
 
@@ -13,7 +21,7 @@ rlpp tpp pp 0.05
 rlpn tpn pn 0.05
 rlsp tsp sp 0.05
 rlsn tsn sn 0.05
-xgates pp pn sp sn mode vdd 0 mode_gates
+xgates pp pn sp sn mode vreg 0 mode_gates
 
 * tank nodes held at the common mode through 10 uH, lossless and above 150 kohm at the modes
 vcm cms 0 {vcm}

@@ -21,8 +21,6 @@ iref vdd iref 50u
 rref vdd iref 10meg
 iref2 vdd iref2 50u
 rref2 vdd iref2 10meg
-iref3 vdd iref3 50u
-rref3 vdd iref3 10meg
 
 * en at 5.003 ns, mid code, selected mode
 ven ens 0 pwl(0 0 5.003n 0 5.103n {vdd})
@@ -33,12 +31,8 @@ rc0 code0 0 1k
 vmode modes 0 {modesel*vdd}
 rmode modes mode 200
 
-* regulator with a core as its load, each coil held by its 2.8 ohm, for vcore and its noise
-xreg ireg3 vreg vdd 0 core_regulator
-xload3 rpp rpn rsp rsn iref3 en code0 code1 code2 mode div3 ireg3 vreg 0 core
-rcp3 rpp rpn 2.9
-rcs3 rsp rsn 2.9
-rdiv3 div3 vdd 10k
+* regulator with a core as its load, for vcore and its noise
+.include benches/core_supply.inc
 
 * oscillator in the selected mode, for the amplitude, frequency and common mode
 xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vcore 0 core
@@ -96,7 +90,7 @@ set stops = ( 120n 80n )
 set edges = ( 50n 40n )
 set windows = ( 100n 60n )
 
-* regulator output and its noise density at the offset, with en low as at the operating point
+* regulator output and its noise density at the offset
 op
 let vcore_v = v(vreg)
 echo "vcore_v = $&vcore_v"
