@@ -165,6 +165,59 @@ mirror images. The tank bench has only the 1 mV kick on pp-pn. The benches' 50 u
 cascoded source with 10 Mohm of output resistance, and each tank lead carries 0.05 ohm at the
 level above the core, the budget that the drawn leads are held to.
 
+## Core regulator
+
+core_regulator (cells/core_regulator.spice) makes vcore for the oscillator core from vdd. It is
+not yet inside the drawn core, so its figures come from the schematic core as its load
+(`signoff sim signoff/furtwin.toml regulator --corner CORNER --schematic`).
+
+A 3000/0.15 um PMOS pass device runs from vdd, with its gate driven by a single-stage error
+amplifier on vdd (an NMOS pair at 75 uA a side into a PMOS mirror). The loop is compensated by
+6.4 pF of MIM from vcore to the pass gate, and vcore carries about 240 pF of decap (MOS
+capacitors with MIM above them). A 4 over 5 divider of equal poly units compares vcore with the
+reference.
+
+The reference is an NMOS diode at L = 4, fed with a copy of ireg (the 100 uA leg of the tail
+mirror) and sized near its zero temperature coefficient, so vcore is 1.509 V at ss_cold and
+1.508 V at ss_hot. It falls to 1.479 V at tt and 1.450 V at ff, by less than the pair's Vsg
+falls, so the tank common mode stays above its ss_cold value. We did not use a replica of the
+pair's PMOS. Its Vsg falls by 130 mV from 0 to 70 C at ss, which would take ss_hot far below the
+slow corners' window. The bias mirror takes its supply from vcore, not from vdd, and its gate
+line has a 1 us filter against the noise that ireg brings from the core's mirror chain.
+
+With vcore at zero there is no ireg. A 500 kohm pull-up then holds the pass gate low, so vcore
+follows the vdd ramp until the core's mirror runs, and the amplifier takes over from there. The
+filter makes start-up take 5 to 8.5 us, well within the 20 us that en must wait after the supply
+for the well bias.
+
+The testbench (benches/regulator.sp) breaks the loop with 1 GH and 1 F between the pass device
+with its decap and everything that vcore feeds, so that both paths back to the amplifier (the
+divider and the reference through ireg) are in the measured loop. The core runs at mid code
+with its coils held by their resistance. The figures below are from single runs on the schematic
+core. The last three columns are the crossings of benches/crossed.toml.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ss_cold_rclow | ff_hot_lv | ff_cold_rchigh | Limit |
+|---|---|---|---|---|---|---|---|---|
+| vcore (mV) | 1479.3 | 1509.2 | 1508.3 | 1449.6 | 1509.2 | 1450.1 | 1449.5 | 1490 to 1520 slow, at most 1520 |
+| vcore change over 1.62 to 1.98 V (mV) | 1.20 | 0.96 | 1.21 | 1.73 | 0.95 | 1.82 | 1.74 | 3 |
+| Phase margin, worst of four (deg) | 76.4 | 77.2 | 77.3 | 75.8 | 72.9 | 77.9 | 79.8 | 45, locked |
+| Loop gain at 1.62 V, 1.98 V (dB) | 42.8, 49.7 | 39.4, 53.2 | 36.2, 52.8 | 43.2, 45.6 | 39.6, 53.2 | 42.0, 45.6 | 43.2, 45.6 | |
+| Crossing at 1.62 V, 1.98 V (MHz) | 9.5, 11.6 | 8.0, 11.9 | 6.1, 10.6 | 11.1, 11.9 | 9.0, 13.5 | 9.0, 10.1 | 9.8, 10.5 | |
+| Step at en, at a mode change (mV) | 15.3, 4.7 | 12.5, 4.5 | 15.0, 4.5 | 13.9, 4.6 | 12.9, 4.6 | 16.2, 4.8 | 12.8, 4.5 | 20 |
+| Recovery within 0.5 mV (ns) | 37 | 37 | 50 | 32 | 38 | 44 | 35 | 80 |
+| Start-up within 1 mV (ns) | 5256 | 5841 | 8506 | 5072 | 4661 | 5162 | 6407 | 12000 |
+| Quiescent current, ireg included (uA) | 374 | 368 | 383 | 366 | 377 | 379 | 358 | 500 |
+| Noise at 1 MHz (nV/rtHz) | 55 | 50 | 59 | 52 | 52 | 61 | 51 | |
+
+The step at en is an overshoot rather than a droop. While the tail mirror steers its groups from
+the dummy to the cells, the core's current dips by about 4 mA for 2 ns, and vcore rises before
+the loop answers. The noise comes mostly from the reference diode, its PMOS copy and the
+amplifier's input pair, in about equal parts.
+
+The fault tests/faults/regulator_inputs_swapped.patch swaps the amplifier's inputs. The start-up
+then leaves the pass device on, vcore sits at 1.60 to 1.97 V, and regulator_level fails at every
+corner.
+
 ## Logic
 
 mode_sequencer (rtl/mode_sequencer.sv) starts in the high mode after reset and then alternates.
