@@ -11,3 +11,7 @@ xregload regpp regpn regsp regsn iregref vdd regc0 regc1 regc2 0 regdiv iregload
 rregp regpp regpn 2.9
 rregs regsp regsn 2.9
 rregdiv vdd regdiv 10k
+
+* Operating points by source stepping alone. Gmin stepping can land on a state with the well
+* bias's xhigh_po filter resistor hundreds of volts out and the core's mirror dead.
+.option gminsteps=0

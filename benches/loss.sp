@@ -37,15 +37,25 @@ ias sn sp dc 0 ac 1m {phase}
 .control
 set num_threads=1
 
-* The three frequency pairs are the modes at ss, tt and ff, and the common mode covers the
-* running values of the tank bench from ss_cold to ff_cold. The worst point is printed.
+* The three frequency pairs are the modes at ss, tt and ff. The common mode runs from the tank's
+* DC value on the regulated supply to 100 mV above it, which covers the running values of the
+* tank bench in both modes. The worst point is printed.
 set lows = ( 1.15g 1.22g 1.29g )
 set highs = ( 2.24g 2.39g 2.52g )
+op
+let cm_dc = (v(regpp) + v(regpn) + v(regsp) + v(regsn))/4
+let cm_dc_mv = cm_dc*1e3
+echo "loss_cm_dc_mv = $&cm_dc_mv"
+let vcms = vector(3)*0.05 + cm_dc
+let vcm_0 = vcms[0]
+let vcm_1 = vcms[1]
+let vcm_2 = vcms[2]
+set vcm_list = ( "$&vcm_0" "$&vcm_1" "$&vcm_2" )
 
 * Each analysis opens a new plot, so results are carried in shell variables.
 set worst_low = 1e9
 set worst_high = 1e9
-foreach vcm 0.8 0.9 1.0 1.1 1.2 1.3
+foreach vcm $vcm_list
   alterparam vcm = $vcm
   foreach k 1 2 3
     set flow = $lows[$k]

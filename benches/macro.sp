@@ -73,6 +73,10 @@ xbuffer2 mode_mid 0 0 logic logic mode sky130_fd_sc_hd__buf_4
 * estimated: mode wire to the macro
 cmode mode 0 20f
 
+* Operating points by source stepping alone. Gmin stepping can land on a state with the well
+* bias's xhigh_po filter resistor hundreds of volts out and the core's mirror dead.
+.option gminsteps=0
+
 .control
 set num_threads=1
 option numdgt=12

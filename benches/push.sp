@@ -13,6 +13,7 @@ set selects = ( 0 1 )
 set stops = ( 215n 155n )
 
 foreach vdd 1.62 1.80 1.98
+set tag = `echo $vdd | tr -d .`
 alterparam supply = $vdd
 alterparam divsupply = $vdd
 foreach k 1 2
@@ -28,7 +29,6 @@ wrdata push_{$mode}_{$vdd}.dat vd
 let vcore_run = -1
 meas tran vcore_run avg v(vcore) from=85n to=$stops[$k] > /dev/null
 let vcore_mv = vcore_run*1e3
-set tag = `echo $vdd | tr . p`
 echo "vcore_{$mode}_{$tag}_mv = $&vcore_mv"
 end
 end

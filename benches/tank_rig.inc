@@ -57,3 +57,7 @@ xddl ddp ddn ddlp ddln cmlb vdiv 0 cml_divider
 
 * kick: 36 uA for 100 ps into about 3.6 pF is 1 mV on pp-pn
 ikick pn pp pwl(0 0 5.003n 0 5.023n 36u 5.103n 36u 5.123n 0)
+
+* Operating points by source stepping alone. Gmin stepping can land on a state with the well
+* bias's xhigh_po filter resistor hundreds of volts out and the core's mirror dead.
+.option gminsteps=0

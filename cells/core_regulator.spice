@@ -77,9 +77,9 @@ xrsu vdd su vss sky130_fd_pr__res_high_po_0p35 l=480
 xsdn su nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xson gate su vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* decap, about 215 pF of MOS capacitor under 26 pF of MIM
+* decap, about 270 pF of MOS capacitor under 26 pF of MIM
 * L = 4 keeps the channel's own resistance near 0.25 ohm.
-xdec vss vcore vss vss sky130_fd_pr__nfet_01v8 w=6400 l=4 nf=320 ad=928 as=930.9 pd=6492.8 ps=6493.4
+xdec vss vcore vss vss sky130_fd_pr__nfet_01v8 w=8000 l=4 nf=400 ad=1160 as=1162.9 pd=8116 ps=8116.6
 xdm1 vcore vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdm2 vcore vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdm3 vcore vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40

@@ -25,13 +25,13 @@ xcp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=12 ad=52.2 as=60.9 pd=363.5 ps=424.1
 xpg vgn pm vdd vdd sky130_fd_pr__pfet_01v8 w=1440 l=1 nf=48 ad=208.8 as=217.5 pd=1454 ps=1514
 
-* vgn: replica of a pair NMOS with its well on its source, over about 130 ohm
+* vgn: replica of a pair NMOS with its well on its source, over about 230 ohm
 * 24 um at 360 uA is the pair's 15 uA/um, so the cell tails sit near the replica's source. The
-* low resistor keeps the tails near 0.24 V, which leaves the NMOS pair its Vds at the bottom of
-* the swing under a 1.50 V core supply.
+* tails then run at 0.2 to 0.3 V. Lower, the NMOS pair gains Vds under the 1.50 V core supply,
+* but the tail units lose current and the high mode's swing at ss_hot falls under 300 mV.
 * The current is high because the gates' coupling caps push about 0.5 pC into vgn at en, and
 * vgn must be back within 1 mV in a few tens of ns.
 xrep vgn vgn xg xg sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xrg xg vss vss sky130_fd_pr__res_high_po_5p73 l=1.1
+xrg xg vss vss sky130_fd_pr__res_high_po_5p73 l=2.8
 xcg vgn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 .ends well_bias

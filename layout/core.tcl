@@ -632,7 +632,7 @@ proc mode_gates {} {
     }
     # the damping resistors are drawn as two halves in series
     set damping_w 4
-    set damping_l 14
+    set damping_l 13
     set sense_l 5.25
     set well_l 10
 
@@ -868,7 +868,7 @@ proc well_bias {} {
     }
     set replica {xrep nfet 24 0.15 4}
     set vbp_res {2.85 2.9}
-    set replica_res {5.73 1.1}
+    set replica_res {5.73 2.8}
     set filter_res {0.35 175}
     set vbp_cap 30
     # 40 x 40 um is over the generator's limit, so the vgn cap is four quarter units
