@@ -50,7 +50,7 @@ spur:
 	done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-CROSSED_BENCHES := bias gm_ac gates divider tank
+CROSSED_BENCHES := bias gm_ac gates divider regulator tank
 CROSSED_CORNERS := ss_cold_rclow ff_hot_lv ff_cold_rchigh
 crossed:
 	@mkdir -p build/crossed

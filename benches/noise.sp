@@ -7,13 +7,13 @@
 .include cells/tail_mirror.spice
 .include cells/well_bias.spice
 
-.param modesel=1 vcore_level=1.5
+.param modesel=1 vcore_level=1.5 vcore_shift=0
 
 * supplies through 0.2 ohm of package and grid
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 0.2
 
-* core supply of the oscillator and the noise cell, set to the regulator's output
+* supply of the noise cell and the passive tanks, set to the regulator's output
 vcs vcore 0 {vcore_level}
 
 * 50 uA references with 10 Mohm of output resistance
@@ -31,12 +31,13 @@ rc0 code0 0 1k
 vmode modes 0 {modesel*vdd}
 rmode modes mode 200
 
-* regulator with a core as its load, for vcore and its noise
-.include benches/core_supply.inc
-
-* oscillator in the selected mode, for the amplitude, frequency and common mode
-xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vcore 0 core
-rireg vdd ireg 10k
+* oscillator in the selected mode on the regulator, for the amplitude, frequency and common mode
+* A bench source in series lifts the oscillator's supply above the regulator's output for the
+* slope of frequency against vcore.
+xreg ireg vreg vdd 0 core_regulator
+vshift shift 0 {vcore_shift}
+eshift vosc vreg shift 0 1
+xcore pp pn sp sn iref en code0 code1 code2 mode div_bias ireg vosc 0 core
 xtr pp pn sp sn transformer
 ikick pn pp pwl(0 0 5.003n 0 5.023n 36u 5.103n 36u 5.123n 0)
 rdiv div_bias vdd 10k
@@ -79,6 +80,10 @@ rch4 hsn cmh 1meg
 ihp hpn hpp dc 0 ac 1
 ihs hsp hsn dc 0 ac 1
 
+* Operating points by source stepping alone. Gmin stepping can land on a state with the well
+* bias's xhigh_po filter resistor hundreds of volts out and the core's mirror dead.
+.option gminsteps=0
+
 .control
 set num_threads=1
 
@@ -90,30 +95,28 @@ set stops = ( 120n 80n )
 set edges = ( 50n 40n )
 set windows = ( 100n 60n )
 
-* regulator output and its noise density at the offset
+* regulator output and its noise density at the offset, the oscillator's core as its load
 op
 let vcore_v = v(vreg)
 echo "vcore_v = $&vcore_v"
 set vcore_centre = "$&vcore_v"
-let vcore_up = vcore_v + 20m
-set vcore_up = "$&vcore_up"
 echo "vcore_step_v = 0.02"
 noise v(vreg) vin lin 1 1meg 1meg
 let vn = onoise_spectrum
 echo "vcore_noise_v = $&vn"
 delete all
 
-* amplitude, frequency and common mode of each running mode at the regulator's output, and the
-* frequency again 20 mV above it for the slope that turns the regulator's noise into FM
+* amplitude, frequency and common mode of each running mode on the regulator, and the frequency
+* again 20 mV above its output for the slope that turns the regulator's noise into FM
 foreach k 1 2
 set mode = $modes[$k]
 alterparam modesel = $selects[$k]
 foreach up 0 1
 if $up = 0
-  alterparam vcore_level = $vcore_centre
+  alterparam vcore_shift = 0
   set tag = ""
 else
-  alterparam vcore_level = $vcore_up
+  alterparam vcore_shift = 0.02
   set tag = "_up"
 end
 reset
@@ -141,6 +144,7 @@ end
 * The transient's save list would leave the .ac and .noise plots empty, so it is dropped first.
 delete all
 alterparam vcore_level = $vcore_centre
+alterparam vcore_shift = 0
 reset
 
 * loss of each passive tank at its running frequency and common mode

@@ -60,8 +60,8 @@ Findings on the plan
      - Tails switched at their gates take 35 to 50 ns, while the kick's high-mode half decays
        in 0.86 ns.
      - major
-     - Drain-switched groups, a 261 uA gate-line master, cancellation caps, and 0.1 mA a cell
-       kept alive while en is low.
+     - Drain-switched groups, steered into a dummy follower while en is low, a 261 uA
+       gate-line master, and 0.1 mA a cell kept alive while en is low.
      - bias bench prints the time at which the held tail's current reaches 90 % (t90_ns_*);
        the tank bench prints the anti-symmetric tank voltage 0.2 to 0.4 ns after en
        (kick_anti_*_uv), since the extracted core has no device currents to probe.
@@ -303,6 +303,105 @@ ff_cold unless named otherwise.
        window.
      - residual_share 1.49, 2.97 and 1.91 (extracted core). The attempts are recorded in
        "Attempts on push_residual". Open.
+
+Findings on the push-row redesign
+---------------------------------
+
+The four attempts on the core on vdd left the push row open, so the plan put the core on its
+own regulated supply (vcore), with a core whose levels float on vdd as the fallback. Each plan
+was reviewed by hand from the kit's models and the landed netlists. Findings 28 to 32 are
+against the regulated supply, 33 to 37 against the floating core, and 38 to 40 come from
+running the landed design. Figures in the last column are from the extracted core with the
+regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Status
+   * - 28
+     - A reference made from iref and a poly resistor spreads by 12.5 % with the resistor
+       corners, so vcore would ask for more than 1.62 V at the slow corners.
+     - blocker
+     - The reference is an NMOS diode at the current density where its Vgs does not move with
+       temperature at ss, fed from a copy of ireg, with a 4 over 5 divider of equal poly units.
+       A replica of the pair's PMOS was tried by hand and not used, because its Vsg falls by
+       130 mV from 0 to 70 C at ss.
+     - regulator bench at every corner, own rows regulator_level (at most 1520 mV) and
+       regulator_level_slow (at least 1490 mV at ss_cold and ss_hot); make crossed.
+     - {{f28}}
+   * - 29
+     - Under 1.50 V the NMOS pair loses Vds at ss_cold (107 mV in a tank run against its own
+       row of 150 mV).
+     - blocker
+     - The low-mode damping went from 196 to 159 ohm, and vgn's replica resistor from 269 to
+       231 ohm, which leaves the tails at 0.2 to 0.3 V.
+     - tank bench headroom rows at every corner; bias bench (icell_ma_core).
+     - {{f29}}
+   * - 30
+     - The tails step by 5.8 mA at en, and a mode change moves about 1.6 pC of gate charge,
+       faster than the loop answers.
+     - major
+     - Each tail group has a second switch that steers its current into a dummy follower while
+       en is low, so vcore's load does not step. About 300 pF of decap on vcore.
+     - regulator bench, own rows regulator_droop_en, regulator_droop_mode (at most 20 mV) and
+       regulator_recovery (back within 0.5 mV within 80 ns); tank bench bias_settle_*.
+     - {{f30}}
+   * - 31
+     - The pass device is near triode at 1.62 V and saturated at 1.98 V, so the loop gain
+       moves by 35 to 40 dB, and one stage near 40 dB would let vcore move 4 to 8 mV.
+     - major
+     - The loop is measured at vdd 1.62 and 1.98 V with en low and high, broken between the
+       pass device with its decap and everything that vcore feeds. The pass device is sized so
+       that it keeps some gain at 1.62 V.
+     - regulator bench: locked row regulator_stability, own row regulator_supply (at most
+       3 mV).
+     - {{f31}}
+   * - 32
+     - Equal swings in both modes cannot be held over the corners with one damping resistor.
+     - major
+     - No swing-ratio budget; the headroom rows, start-up and the divider's input range bound
+       the swing.
+     - tank bench amplitudes and headroom rows.
+     - {{f32}}
+   * - 33 to 37
+     - The floating core: levels cannot float within about 0.15 V of vss at 1.62 V, vlow
+       costs the conducting PMOS's conductance, vlow floats only above about 1.75 V, a level
+       made from a gate-line current moves with it, and a floating vgn recovers in about 15 ns.
+     - blocker to minor, floating core
+     - Not built. The regulated core meets the push row, so the fallback was not needed.
+       Under the regulated core the cell current does not see vdd at all, and the bias
+       bench's supply row (finding 36) stays as a row on the blocks.
+     - push bench at tt, ss_cold and ss_hot; bias bench.
+     - Not taken.
+   * - 38
+     - ``make typ`` fails on a fresh clone, because the macro bench needs the extracted core,
+       which make typ did not build.
+     - major
+     - make typ builds the extracted core and the sequencer's image first.
+     - make typ on a fresh clone with an empty HOME.
+     - {{f38}}
+   * - 39
+     - Both circuit faults sit in the lumped transformer, so no slip in a designed cell is
+       planted.
+     - minor
+     - tests/faults/regulator_inputs_swapped.patch swaps the error amplifier's inputs. The
+       start-up then leaves the pass device on and vcore sits near vdd.
+     - [[fault]] on regulator_level, at every corner in CI.
+     - {{f39}}
+   * - 40
+     - Two crossings fail: the first CML stage free-runs with a dead input at ff, 70 C, 1.62 V
+       with low resistors, and the conducting low set's junctions see 426 mV at ff with
+       resistors and capacitors high.
+     - major
+     - See "Crossed corners".
+     - make crossed.
+     - {{f40}}
 
 Mode selection
 --------------

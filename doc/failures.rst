@@ -357,3 +357,47 @@ which the 12 digits of the file could not tell apart at 3 us. The deck now write
 deck, with the same model card under another path, also gave a count one lower in one window
 than the earlier run with 12 digits, and a different number of steps, so the record is reproducible to
 within one count, not exactly. Why the steps differ was not found.
+
+Tails too low under the regulated supply
+----------------------------------------
+To give the NMOS pair its Vds under a 1.50 V core supply, vgn's replica resistor went from 269
+to 135 ohm (tt values). On the schematic with an ideal supply that left the tails at 0.21 to
+0.24 V and every row met. On the extracted core with the regulator the tails sat at 0.18 to
+0.25 V, the tail units lost several percent of their current there (bias bench, 0.22 V tails
+against 0.35 V), and the high mode at ss_hot settled at 276 mV, under the start-up threshold.
+The resistor is now 231 ohm and the damping 159 ohm instead of 171, so the tails run at 0.2 to
+0.3 V while the low mode's smaller swing keeps the NMOS pair's least Vds at ss_cold above
+150 mV. The attempts record for push_residual gives the four pairs of values that were run.
+
+Tail mirror's turn-around on vcore
+----------------------------------
+The tail mirror moved from vdd to vcore with the rest of the core. At ss_cold the turn-around's
+PMOS diode (1600/4 um at 261 uA) needs 1.17 V of Vsg, so at 1.50 V its NMOS cascode has about
+0.3 V left and the cell current is 2.5 % under its 1.62 V value (bias bench at supplies of 1.40
+to 1.62 V, a copy of the deck). Since vcore does not follow vdd, the loss is fixed and does not
+push the modes. It was left, and the bias bench prints the cell current at 1.50 V with the tails
+where the regulated core runs them (icell_ma_core).
+
+A false operating point at 1.98 V
+---------------------------------
+The push bench at tt stopped with "timestep too small" at the initial point of its 1.98 V runs.
+The operating point had vcore at 1.977 V, the pass device fully on and the core drawing 2.5 mA
+with its mirror half dead, a state that gmin stepping reaches when the well bias's xhigh_po
+filter resistor goes far out of range. Source stepping alone finds the real state at every
+corner and supply, so the tank rig, the macro bench and the benches that use the regulated
+supply set gminsteps=0, as the regulator bench already did.
+
+The regulator's step at en
+--------------------------
+On the extracted core the step on vcore at en reached 20.04 mV at tt against the 20 mV row. The
+tails steer their current from the dummy followers to the cells within a nanosecond, but the
+cells first draw it from the tail and common-mode capacitance, so the core's current from vcore
+dips for about 2 ns and vcore overshoots before the loop answers. The MOS decap went from 215
+to 270 pF, which brought the step to 16.3 to 18.3 mV over the corners.
+
+Supply tags read as numbers
+---------------------------
+The push bench first named its vcore figures with tags such as 1p62, which ngspice reads as the
+number 1p and prints as 1E-12, and a list of supplies lost the trailing zero of 1.80, so the data file
+for 1.80 V was written as 1.8. The deck now loops over the supplies as written and takes each
+tag from the shell with the dot removed, as the bias bench does.

@@ -96,8 +96,8 @@ step with vdd, and they are not designs.
 - Mode gates on the fixed supply, the cells on vdd: f_low -744 ppm and f_high +901 ppm at
   1.62 V, residual_ppm 1647, share 4.86. The cells alone push the two modes apart.
 
-What is left
-------------
+What was left on vdd
+--------------------
 At ss_cold the high mode still moves about 1200 ppm more than the low mode between 1.62 and
 1.80 V, while both amplitudes change by less than 3 % and the least Vds is 173 mV. The
 diagnosis runs show two parts that do not cancel. The gm cells, whose common mode follows vdd,
@@ -126,3 +126,46 @@ is left, and no corner meets the row. A real rail would follow the sensed common
 follower in its own p-well, for example), and it would lower the conducting PMOS's drive at
 1.62 V, which costs Ron and loss ratio at ss_cold.
 
+Attempt 5: the core on its own regulated supply
+-----------------------------------------------
+The four attempts above showed that a core on vdd cannot push both modes alike, because the
+tank common mode follows vdd and every device at the tank nodes sees its bias move with it. The
+core now runs from vcore, which core_regulator makes from vdd (see "Core regulator" in the
+README), and only the divider chain still sees the supply step.
+
+A probe first put the schematic core on an ideal 1.50 V supply, with the tails steered at en,
+vgn's replica resistor at 135 ohm and the damping at 171 ohm (a copy of the project, not a
+design). Push bench on the schematic: residual_share 0.21 at tt, 0.19 at ss_cold and 0.23 at
+ss_hot, with residuals of 9 to 12 ppm. The rest is the divider's load change with vdiv.
+
+The same resistors on the extracted core and the real regulator left the tails at 0.18 to
+0.25 V, where the tail units lose current, and the high mode at ss_hot reached only 276 mV. The
+resistors were then set from four tank runs on the extracted core at every corner (tank bench,
+copies of the project with each pair of values drawn and extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vgn resistor, damping (ohm, tt)
+     - Least NMOS Vds, low mode, ss_cold (mV)
+     - High-mode swing, ss_hot (mV)
+     - Low-mode swing, ff_cold (mV)
+   * - 135, 171
+     - 218
+     - 276
+     - not run
+   * - 251, 171
+     - 146
+     - 337
+     - not run
+   * - 251, 147
+     - 176
+     - 337
+     - 301
+   * - 231, 159
+     - 172
+     - 332
+     - 349
+
+The last pair is the design. The push bench on it, extracted core with the regulator, is given
+in the README with its runs.

@@ -15,19 +15,23 @@ unselected mode with a full differential swing, so one tank gives two modes and 
 ## Block diagram
 
 ```
-   iref 50 uA  en  code[2:0]
-        |       |      |
-   +----v-------v------v-----+ tail_p  +-----------+
-   |       tail_mirror        |------->|  gm_cell  |<-- pp, pn --+
-   |  drain-switched groups   |        | (primary) |             |
-   |                          | tail_s +-----------+      +------v------+
-   |                          |----+                      | transformer |
-   +---+------------------+---+    +-->+-----------+      | L = 3 nH    |
-       | div_bias         | nbias      |  gm_cell  |<-----| k = 0.6     |
-       |            +-----v------+     |(secondary)| sp,sn| R = 2.8 ohm |
-       |            | well_bias  |     +-----------+      +-------------+
-       |            +-----+------+ vbp, vgn to the cells
-       |                  |
+   iref 50 uA  en  code[2:0]                        vdd
+        |       |      |                             |
+   +----v-------v------v-----+ ireg     +------------v-----+
+   |       tail_mirror        |-------->|  core_regulator  |--> vcore, the core's supply
+   |  drain-switched groups,  |         | PMOS pass, error |
+   |  steered at en           |         | amplifier, decap |
+   |                          | tail_p  +------------------+
+   |                          |------->+-----------+
+   |                          |        |  gm_cell  |<-- pp, pn --+
+   |                          | tail_s | (primary) |             |
+   |                          |----+   +-----------+      +------v------+
+   +---+------------------+---+    |                      | transformer |
+       | div_bias         | nbias  +-->+-----------+      | L = 3 nH    |
+       |            +-----v------+     |  gm_cell  |<-----| k = 0.6     |
+       |            | well_bias  |     |(secondary)| sp,sn| R = 2.8 ohm |
+       |            +-----+------+     +-----------+      +-------------+
+       |                  | vbp, vgn to the cells
        |            +-----v------+ mode
        |            | mode_gates |<----- pp-sp pn-sn (low), pp-sn pn-sp (high)
        |            +------------+
@@ -37,8 +41,10 @@ unselected mode with a full differential swing, so one tank gives two modes and 
                                                                 fout -> mode_sequencer (SystemVerilog) -> mode, counts
 ```
 
-The core (both gm cells, the mode gates, the tail mirror and the well bias) is on vdd, and the
-divider chain, its dummy and the output buffer are on vdiv. The transformer is a lumped model.
+The core (both gm cells, the mode gates, the tail mirror and the well bias) runs from vcore,
+which core_regulator makes from vdd near 1.5 V. The divider chain, its dummy and the output
+buffer are on vdiv. The transformer is a lumped model. The regulator is a schematic leaf beside
+the drawn core for now, feeding the core's single supply pin.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -47,7 +53,7 @@ divider chain, its dummy and the output buffer are on vdiv. The transformer is a
 | code0, code1, code2 | in | tail current, 1 mA + 0.5 mA x code a cell; mid code is 4 |
 | mode | in | 0 low mode, 1 high mode |
 | fout | out | tank frequency divided by 32, CMOS into 1 pF |
-| vdd, vdiv, vss | supply | core supply, divider supply, ground |
+| vdd, vdiv, vss | supply | supply of the core's regulator, divider supply, ground |
 
 ## Results
 
@@ -114,20 +120,28 @@ are in "Design review", and the design failures met on the way are in "Design fa
 The NMOS pair of each gm cell takes its gates through 1 pF MIM caps from the opposite drain and
 its DC bias from a replica in well_bias (vgn), because the complementary stack of Vsg_p, Vgs_n and
 a tail does not fit in 1.62 V at ss_cold. Each cell's NMOS pair sits in its own isolated p-well,
-tied to the cell's tail, and the PMOS pairs sit in an n-well at vbp, about 0.4 V below vdd. The
-tank MIM is an anti-parallel pair.
+tied to the cell's tail, and the PMOS pairs sit in an n-well at vbp, about 0.4 V below vcore.
+The tank MIM is an anti-parallel pair.
 
-Every bias current is independent of vdd, because the cell current sets both mode amplitudes and
-the two modes turn amplitude into frequency differently. The 50 uA reference and its turn-around
-copy have NMOS cascodes, with the reference's gate taken above its own cascode so that the copy
-sits at the reference's Vds. The PMOS side cannot be cascoded at 1.62 V (a pfet_01v8 needs 1.1
-to 1.2 V of Vsg here), so the PMOS turn-around runs at L = 4 um. The cell current then moves by
-at most 0.7 % over 1.62 to 1.98 V (bias bench, every corner).
+The core runs from vcore rather than vdd, because the tank common mode sits one PMOS Vsg under
+the cells' supply, and on vdd every device at the tank nodes saw its bias move with the supply.
+The two modes swing differently and sit at different common modes, so those moves pushed them
+apart, and four attempts on the core on vdd could not close the push row (see "Attempts on
+push_residual"). On vcore only the divider chain still sees the supply step.
+
+Every bias current is also independent of its own supply, because the cell current sets both
+mode amplitudes and the two modes turn amplitude into frequency differently. The 50 uA
+reference and its turn-around copy have NMOS cascodes, with the reference's gate taken above
+its own cascode so that the copy sits at the reference's Vds, and the PMOS turn-around runs at
+L = 4 um. The cell current moves by at most 0.7 % over a block supply of 1.62 to 1.98 V (bias
+bench, every corner). At ss_cold the turn-around's PMOS needs about 1.17 V of Vsg, so at the
+regulated 1.50 V with the tails at 0.22 V the cell current is about 6 % under its 1.62 V value
+(bias bench, icell_ma_core). That loss is fixed, since vcore does not follow vdd.
 
 The bias must also settle before any frequency is read. As the tank starts, its tails rise by
 about 0.25 V and kick the tail mirror's gate line through the units' Cgd. The well_bias sinks
 run in weak inversion, so they take the gate line through a 1 Mohm, 3 us filter, which they see
-as still. vgn comes from a 360 uA replica over 200 ohm, and the n-well bias runs at 800 uA into
+as still. vgn comes from a 360 uA replica over 230 ohm, and the n-well bias runs at 800 uA into
 530 ohm. Every bias node is within 1 mV of its end value 24 to 48 ns after en (tank bench,
 extracted core, every corner), and the tank and push benches open their measurement windows 80
 ns after en, where the frequency drifts by at most 4.5 ppm. The filter's time constant is about
@@ -142,7 +156,7 @@ the corners (0.43 % at 139 ohm against 0.07 % at 196 ohm, tank bench on the sche
 corner).
 
 Both gate sets have their wells switched to the sensed tank common mode while they conduct, and
-to vss and vdd while they are off, so that each mode sees one set on and one off, alike in size
+to vss and vcore while they are off, so that each mode sees one set on and one off, alike in size
 and bias. The low mode's smaller swing keeps the conducting set's junctions under 400 mV of
 forward bias. The sets are 300 um NMOS and 300 um PMOS, 72 ohm at ss_cold (gates bench), so that
 the unselected mode loses at least twice what the selected one does at every corner (loss ratio
@@ -150,9 +164,12 @@ at least 2.09, loss bench). The gates then take more than their 0.2 pF a coil bu
 tank MIMs are 1.2 pF each.
 
 The tail mirror switches binary-weighted groups at their drains, so its gate line does not move
-at en. A 261 uA master diode and small cancellation caps bring back the charge that the
-switching drains still couple into it. While en is low, 0.1 mA a cell holds the tank common mode
-near its running value, so that en does not throw the MIM-coupled gates down.
+at en. While en is low each group's current is steered by a second switch into a dummy
+follower, an NMOS from vcore with its gate on vgn, whose source sits near the tail voltage. The
+units' drains then hardly move at en, and vcore's load does not step when the tails move to the
+cells. A 261 uA master diode holds the gate line against what the units' Cgd still couples
+into it. While en is low, 0.1 mA a cell holds the tank common mode near its running value, so
+that en does not throw the MIM-coupled gates down.
 
 The first CML stage taps the primary through 206 fF caps into its own bias, with the two clock
 inputs about 0.1 V apart so that a dead tank holds the latches. An identical stage with the same load
