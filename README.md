@@ -58,62 +58,32 @@ the drawn core for now, feeding the core's single supply pin.
 ## Results
 
 The core is drawn, and every figure below that includes it comes from its extracted netlist
-(capacitance only, fingers merged), unless it says schematic. The figures are from single runs,
-`signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0`, at the four corners of the
-locked limits (tt; ss at 1.62 V and 0 C or 70 C; ff at 1.98 V and 0 C), with the bench named in
-the table. These are the decks, netlists and seeds that `signoff run` in `make check` uses, and
-`make typ` is the macro run at tt.
+(capacitance only, fingers merged) with the regulator's schematic, unless it says schematic.
+The figures are from `make check` on commit {{COMMIT}} (`signoff run signoff/furtwin.toml`, the same
+decks, netlists and seeds as CI), at the four corners of the locked limits (tt; ss at 1.62 V and
+0 C or 70 C; ff at 1.98 V and 0 C), with the bench named in the table. A single bench is rerun
+with `signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0`, and `make typ` is
+the macro run at tt.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench | Limit |
 |---|---|---|---|---|---|---|
-| Ratio, core and first divider stages | 0.51028 | 0.51048 | 0.51032 | 0.51023 | tank | 0.49 to 0.52, within 0.5 % of tt |
-| f_low, f_high (GHz) | 1.2110, 2.3732 | 1.1644, 2.2810 | 1.1579, 2.2689 | 1.2711, 2.4912 | tank | divider input range |
-| Amplitude low, high (mV, differential peak) | 614, 444 | 673, 413 | 681, 351 | 543, 528 | tank | |
-| Start-up low, high (ns) | 11.9, 16.9 | 10.6, 17.1 | 13.7, 30.0 | 9.0, 9.2 | tank | 100 |
-| Frequency drift over the window, low, high (ppm) | 1.3, 1.3 | 1.7, 2.3 | 3.1, 4.5 | 0.8, 0.7 | tank | 5, own rows |
-| Least NMOS Vds in the low mode (mV) | 462 | 173 | 263 | 681 | tank | 150, own row |
-| Common mode low, high (mV) | 1134, 1096 | 887, 819 | 1009, 938 | 1296, 1293 | tank | |
-| Push residual share | 1.49 | 2.97 | 1.91 | | push | at most 1 |
-| Ripple spur low, high (dBc) | -79.5, -72.6 | -75.0, -69.4 | -73.5, -67.3 | -81.6, -74.8 | spur | -40 |
-| Cell current change over 1.62 to 1.98 V (%), schematic | 0.52 | 0.66 | 0.57 | 0.46 | bias | 1, own row |
-| Phase noise at 1 MHz, low, high (dBc/Hz, Leeson estimate, schematic cell in the extracted tank) | -121.6, -119.6 | -123.2, -119.6 | -122.9, -117.9 | -119.7, -120.5 | noise | -115 high, stretch |
-| Model ratio against the transistors (%), model against the extracted core | 0.085 | 0.111 | 0.074 | 0.121 | model | 0.2 |
+{{RESULTS}}
 
-The rows that the specification holds on the extracted core, beside the same benches on the
-schematic (`signoff sim signoff/furtwin.toml tank spur --schematic --corner CORNER`). The
-extraction adds about 0.5 pF a coil of wiring, so the schematic runs about 7 % fast, with the
-tank MIMs sized for the extraction.
+{{MACRO}}
 
-| Figure | Netlist | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Ratio | schematic | 0.51014 | 0.51041 | 0.51008 | 0.51023 |
-| | extracted | 0.51028 | 0.51048 | 0.51032 | 0.51023 |
-| Start-up low, high (ns) | schematic | 9.6, 11.3 | 8.8, 12.0 | 11.3, 18.3 | 7.2, 6.7 |
-| | extracted | 11.9, 16.9 | 10.6, 17.1 | 13.7, 30.0 | 9.0, 9.2 |
-| Spur low, high (dBc) | schematic | -78.2, -69.7 | -73.2, -66.4 | -72.0, -65.3 | -81.1, -73.6 |
-| | extracted | -79.5, -72.6 | -75.0, -69.4 | -73.5, -67.3 | -81.6, -74.8 |
-
-The whole macro (macro bench, extracted core) gives a ratio of 0.5117 to 0.5121 over the corners,
-0.5119 at tt, with the ratio rebuilt from the counts at 0.514 to 0.529. The count error is 0.21
-to 0.86 counts, the divide ratios 31.999 to 32.000, and the power 20.5 and 20.7 mW at tt
-against the 30 mW limit (18.0 to 18.2 mW at the ss corners, 23.1 and 23.4 mW at ff_cold).
-Settling after a mode change takes 51 ns at tt, 65 and 57 ns at the ss corners and 317 ns at
-ff_cold, against the stretch goal of 200 ns.
-
-A 3 pH bead lowers the ratio by 603 ppm (bead bench, tt, extracted core, limit 565 to 685).
-Over ten fixed-seed mismatch samples at tt the core ratio spans 0.51018 to 0.51034, within
-0.02 % of its typical value (tank bench, `--samples 10`, extracted core), and over the corners
-it stays within 0.04 % of it.
+{{BEAD}}
 
 The datasheet ("furtwin datasheet") gives every row of the specification and every own row at
 each corner with its limit and source, the pins and operating conditions, the power by supply,
 the phase noise and frequency floor of both modes, the model's agreement and bead response, and
 the curves.
 
-The push residual is still 1.5 to 3 times its allowance. The four attempts on it and what is
-left are recorded in "Attempts on push_residual". Open rows and parts are
-listed with their reasons in signoff/pending. The design review and the status of each finding
-are in "Design review", and the design failures met on the way are in "Design failures".
+The push row is met since the core moved to its regulated supply. The four attempts on the core
+on vdd and the fifth, the regulated core, are recorded in "Attempts on push_residual". Open rows
+and parts are listed with their reasons in signoff/pending. The design review and the status of
+each finding are in "Design review", and the design failures met on the way are in "Design
+failures". The schematic-against-extracted comparison of the earlier README was not rerun for
+this design.
 
 ## Design notes
 
@@ -184,56 +154,46 @@ level above the core, the budget that the drawn leads are held to.
 
 ## Core regulator
 
-core_regulator (cells/core_regulator.spice) makes vcore for the oscillator core from vdd. It is
-not yet inside the drawn core, so its figures come from the schematic core as its load
-(`signoff sim signoff/furtwin.toml regulator --corner CORNER --schematic`).
+core_regulator (cells/core_regulator.spice) makes vcore for the core from vdd. It stands as its
+own schematic leaf beside the drawn core and feeds the core's single supply pin, so the drawn
+core kept its layout while the regulator was designed. It is not drawn yet, and every figure
+below comes from the regulator's schematic with the extracted core as its load.
 
 A 3000/0.15 um PMOS pass device runs from vdd, with its gate driven by a single-stage error
-amplifier on vdd (an NMOS pair at 75 uA a side into a PMOS mirror). The loop is compensated by
-6.4 pF of MIM from vcore to the pass gate, and vcore carries about 240 pF of decap (MOS
-capacitors with MIM above them). A 4 over 5 divider of equal poly units compares vcore with the
-reference.
+amplifier on vdd (an NMOS pair at 75 uA a side into a PMOS mirror). The pass device is wide
+enough that at 1.62 V and ss_cold it carries the core's 8 mA with about 0.11 V across it and
+still has some gain, so the loop keeps 37 to 43 dB at 1.62 V. The loop is compensated by 6.4 pF
+of MIM from vcore to the pass gate, and vcore carries about 300 pF of decap (MOS capacitors with
+MIM above them). A 4 over 5 divider of equal poly units compares vcore with the reference, so
+the ratio holds through the resistor corners.
 
 The reference is an NMOS diode at L = 4, fed with a copy of ireg (the 100 uA leg of the tail
-mirror) and sized near its zero temperature coefficient, so vcore is 1.509 V at ss_cold and
-1.508 V at ss_hot. It falls to 1.479 V at tt and 1.450 V at ff, by less than the pair's Vsg
-falls, so the tank common mode stays above its ss_cold value. We did not use a replica of the
-pair's PMOS. Its Vsg falls by 130 mV from 0 to 70 C at ss, which would take ss_hot far below the
-slow corners' window. The bias mirror takes its supply from vcore, not from vdd, and its gate
+mirror) at the current density where its Vgs does not move with temperature at ss. vcore is
+then about 1.51 V at both slow corners and falls to about 1.48 V at tt and 1.45 V at ff, by less
+than the pair's Vsg falls, so the tank common mode is never lower than at ss_cold. A replica of
+the pair's PMOS was not used, because its Vsg falls by 130 mV from 0 to 70 C at ss, which would
+take ss_hot far below the slow corners' window. The bias mirror runs from vcore, and its gate
 line has a 1 us filter against the noise that ireg brings from the core's mirror chain.
 
 With vcore at zero there is no ireg. A 500 kohm pull-up then holds the pass gate low, so vcore
-follows the vdd ramp until the core's mirror runs, and the amplifier takes over from there. The
-filter makes start-up take 5 to 8.5 us, well within the 20 us that en must wait after the supply
-for the well bias.
+follows the vdd ramp until the core's mirror runs, and the amplifier takes over from there.
 
-The testbench (benches/regulator.sp) breaks the loop with 1 GH and 1 F between the pass device
-with its decap and everything that vcore feeds, so that both paths back to the amplifier (the
-divider and the reference through ireg) are in the measured loop. The core runs at mid code
-with its coils held by their resistance. The figures below are from single runs on the schematic
-core. The last three columns are the crossings of benches/crossed.toml.
+The regulator bench (benches/regulator.sp) ramps vdd, raises en at 25 us and changes the mode
+at 25.3 us, then takes vcore over 1.62 to 1.98 V, its noise and the loop gain at both supply
+ends with en low and high. The loop is broken with 1 GH and 1 F between the pass device with its
+decap and everything that vcore feeds, so that both paths back to the amplifier (the divider,
+and the reference through ireg) are in the measured loop. The core runs at mid code with its
+coils held by their resistance.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ss_cold_rclow | ff_hot_lv | ff_cold_rchigh | Limit |
-|---|---|---|---|---|---|---|---|---|
-| vcore (mV) | 1479.3 | 1509.2 | 1508.3 | 1449.6 | 1509.2 | 1450.1 | 1449.5 | 1490 to 1520 slow, at most 1520 |
-| vcore change over 1.62 to 1.98 V (mV) | 1.20 | 0.96 | 1.21 | 1.73 | 0.95 | 1.82 | 1.74 | 3 |
-| Phase margin, worst of four (deg) | 76.4 | 77.2 | 77.3 | 75.8 | 72.9 | 77.9 | 79.8 | 45, locked |
-| Loop gain at 1.62 V, 1.98 V (dB) | 42.8, 49.7 | 39.4, 53.2 | 36.2, 52.8 | 43.2, 45.6 | 39.6, 53.2 | 42.0, 45.6 | 43.2, 45.6 | |
-| Crossing at 1.62 V, 1.98 V (MHz) | 9.5, 11.6 | 8.0, 11.9 | 6.1, 10.6 | 11.1, 11.9 | 9.0, 13.5 | 9.0, 10.1 | 9.8, 10.5 | |
-| Step at en, at a mode change (mV) | 15.3, 4.7 | 12.5, 4.5 | 15.0, 4.5 | 13.9, 4.6 | 12.9, 4.6 | 16.2, 4.8 | 12.8, 4.5 | 20 |
-| Recovery within 0.5 mV (ns) | 37 | 37 | 50 | 32 | 38 | 44 | 35 | 80 |
-| Start-up within 1 mV (ns) | 5256 | 5841 | 8506 | 5072 | 4661 | 5162 | 6407 | 12000 |
-| Quiescent current, ireg included (uA) | 374 | 368 | 383 | 366 | 377 | 379 | 358 | 500 |
-| Noise at 1 MHz (nV/rtHz) | 55 | 50 | 59 | 52 | 52 | 61 | 51 | |
+{{REGTABLE}}
 
-The step at en is an overshoot rather than a droop. While the tail mirror steers its groups from
-the dummy to the cells, the core's current dips by about 4 mA for 2 ns, and vcore rises before
-the loop answers. The noise comes mostly from the reference diode, its PMOS copy and the
-amplifier's input pair, in about equal parts.
+The step at en is an overshoot rather than a droop. The tails steer their current from the
+dummy followers to the cells within a nanosecond, but the cells first draw it from the tail and
+common-mode capacitance, so the core's current from vcore dips for about 2 ns and vcore rises
+before the loop answers.
 
 The fault tests/faults/regulator_inputs_swapped.patch swaps the amplifier's inputs. The start-up
-then leaves the pass device on, vcore sits at 1.60 to 1.97 V, and regulator_level fails at every
-corner.
+then leaves the pass device on, vcore sits near vdd, and regulator_level fails at every corner.
 
 ## Logic
 
@@ -305,8 +265,9 @@ drain switch, the primary's on the west half and the secondary's mirrored on the
 two dummy followers close that row at its ends. The regulator leg sits beside the divider leg,
 and ireg is a pin on the south edge with the other inputs. The tank leads are stacked metal 4
 and metal 5, 24 um wide, and the script prints each lead's resistance from its drawn squares:
-0.0033 ohm. The benches keep the
-0.05 ohm budget in each lead at the level above the core.
+0.0033 ohm. The benches keep the 0.05 ohm budget in each lead at the level above the core.
+core_regulator is not drawn yet. Its pass device, amplifier and decap are meant to sit beside
+the well bias and the tail array, and the decap alone takes about 0.03 mm2 of MOS capacitor.
 
 ![core layout](doc/core_layout.png)
 
@@ -315,7 +276,7 @@ and metal 5, 24 um wide, and the script prints each lead's resistance from its d
 | Core area | 260.5 x 553.4 um (0.144 mm2) | `make core-gds` |
 | DRC, KLayout deck and Magic's full rules | 0 errors | `signoff run signoff/core.toml` |
 | LVS against cells/core.spice and its blocks | match | `signoff run signoff/core.toml` |
-| Core supply current at mid code, extracted | 7.71 to 8.14 mA over the corners | row core_supply, core_dc bench |
+| Core supply current at mid code, extracted | 8.25 to 8.42 mA over the corners | row core_supply, core_dc bench, `make check` |
 
 core is the listed leaf in signoff/furtwin.toml with its layout, so the tank, bead, push, spur
 and macro benches simulate its extraction (capacitance only). Magic writes every finger as its
