@@ -13,5 +13,6 @@ rregs regsp regsn 2.9
 rregdiv vdd regdiv 10k
 
 * Operating points by source stepping alone. Gmin stepping can land on a state with the well
-* bias's xhigh_po filter resistor hundreds of volts out and the core's mirror dead.
-.option gminsteps=0
+* bias's xhigh_po filter resistor hundreds of volts out and the core's mirror dead. Without it,
+* the first source step finds the filter node singular, so every node gets 1 Tohm to ground.
+.option gminsteps=0 rshunt=1e12

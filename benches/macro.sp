@@ -74,8 +74,9 @@ xbuffer2 mode_mid 0 0 logic logic mode sky130_fd_sc_hd__buf_4
 cmode mode 0 20f
 
 * Operating points by source stepping alone. Gmin stepping can land on a state with the well
-* bias's xhigh_po filter resistor hundreds of volts out and the core's mirror dead.
-.option gminsteps=0
+* bias's xhigh_po filter resistor hundreds of volts out and the core's mirror dead. Without it,
+* the first source step finds the filter node singular, so every node gets 1 Tohm to ground.
+.option gminsteps=0 rshunt=1e12
 
 .control
 set num_threads=1

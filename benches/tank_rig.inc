@@ -59,5 +59,6 @@ xddl ddp ddn ddlp ddln cmlb vdiv 0 cml_divider
 ikick pn pp pwl(0 0 5.003n 0 5.023n 36u 5.103n 36u 5.123n 0)
 
 * Operating points by source stepping alone. Gmin stepping can land on a state with the well
-* bias's xhigh_po filter resistor hundreds of volts out and the core's mirror dead.
-.option gminsteps=0
+* bias's xhigh_po filter resistor hundreds of volts out and the core's mirror dead. Without it,
+* the first source step finds the filter node singular, so every node gets 1 Tohm to ground.
+.option gminsteps=0 rshunt=1e12
