@@ -233,9 +233,8 @@ ff_cold unless named otherwise.
      - major
      - Closer swings in the two modes (see 19).
      - tank bench prints cm_low_mv and cm_high_mv.
-     - Low minus high 38, 68, 72 and 3 mV (extracted core), against about 50 mV. The common
-       mode rises with the swing, and the low mode swings 1.6 to 1.9 times as far as the high
-       mode at the ss corners. Open at the ss corners.
+     - Low minus high 8, 35, 43 and -20 mV at tt, ss_cold, ss_hot and ff_cold on the regulated
+       supply (tank bench, extracted core), within about 50 mV at every corner. Fixed.
    * - 21
      - The frequencies are read while the bias is still settling.
      - major
@@ -245,10 +244,11 @@ ff_cold unless named otherwise.
      - tank bench prints the drift over its window (own rows drift_low and drift_high, at
        most 5 ppm) and the bias settling time (bias_settle_*_ns); the push bench prints the
        drift of every window.
-     - Bias within 1 mV 24 to 48 ns after en (extracted core), against the 20 ns budget.
-       The swing itself moves the bias as the tank starts, and the high mode reaches full swing
-       only about 30 ns after en at ss_hot, so the budget cannot be met while start-up takes
-       that long. Drift at most 4.5 ppm at every corner. The 20 ns budget stays open.
+     - Bias, vcore included, within 1 mV 36 to 56 ns after en on the regulated supply
+       (extracted core), against the 20 ns budget. The swing itself moves the bias as the tank
+       starts, and the high mode reaches full swing only about 37 ns after en at ss_hot, so the
+       budget cannot be met while start-up takes that long. Drift at most 4.1 ppm at every
+       corner. The 20 ns budget stays open.
    * - 22
      - The tank-lead estimate was 2.8 times too low.
      - major
@@ -334,7 +334,7 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
        130 mV from 0 to 70 C at ss.
      - regulator bench at every corner, own rows regulator_level (at most 1520 mV) and
        regulator_level_slow (at least 1490 mV at ss_cold and ss_hot); make crossed.
-     - {{f28}}
+     - vcore 1477.6, 1507.0, 1505.8 and 1448.6 mV at tt, ss_cold, ss_hot and ff_cold (regulator bench), 1507 mV at ss_cold_rclow and 1449 mV at the two ff crossings (make crossed). Fixed.
    * - 29
      - Under 1.50 V the NMOS pair loses Vds at ss_cold (107 mV in a tank run against its own
        row of 150 mV).
@@ -342,7 +342,7 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
      - The low-mode damping went from 196 to 159 ohm, and vgn's replica resistor from 269 to
        231 ohm, which leaves the tails at 0.2 to 0.3 V.
      - tank bench headroom rows at every corner; bias bench (icell_ma_core).
-     - {{f29}}
+     - Least NMOS Vds in the low mode 287, 172, 266 and 355 mV (tank bench, extracted core); tails 0.20 to 0.31 V. At 1.50 V with the tails at 0.22 V the cell current is about 6 % under its 1.62 V value (bias bench, icell_ma_core, schematic). Fixed.
    * - 30
      - The tails step by 5.8 mA at en, and a mode change moves about 1.6 pC of gate charge,
        faster than the loop answers.
@@ -351,7 +351,7 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
        en is low, so vcore's load does not step. About 300 pF of decap on vcore.
      - regulator bench, own rows regulator_droop_en, regulator_droop_mode (at most 20 mV) and
        regulator_recovery (back within 0.5 mV within 80 ns); tank bench bias_settle_*.
-     - {{f30}}
+     - Step at en 13.2 to 15.8 mV, at a mode change 4.5 to 4.7 mV, back within 0.5 mV within 42 to 61 ns (regulator bench, every corner); the bias, vcore included, within 1 mV of its end value 36 to 56 ns after en (tank bench). Fixed, with the bias settling over its 20 ns budget as before (finding 21).
    * - 31
      - The pass device is near triode at 1.62 V and saturated at 1.98 V, so the loop gain
        moves by 35 to 40 dB, and one stage near 40 dB would let vcore move 4 to 8 mV.
@@ -361,14 +361,14 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
        that it keeps some gain at 1.62 V.
      - regulator bench: locked row regulator_stability, own row regulator_supply (at most
        3 mV).
-     - {{f31}}
+     - Phase margin at least 73.4 deg, vcore change 0.94 to 1.73 mV over the supply range (regulator bench, every corner); at most 1.81 mV and at least 70.2 deg at the three crossings (make crossed). Fixed.
    * - 32
      - Equal swings in both modes cannot be held over the corners with one damping resistor.
      - major
      - No swing-ratio budget; the headroom rows, start-up and the divider's input range bound
        the swing.
      - tank bench amplitudes and headroom rows.
-     - {{f32}}
+     - Amplitudes low/high 456/412, 536/393, 546/332 and 349/465 mV (tank bench), every headroom row met. Covered.
    * - 33 to 37
      - The floating core: levels cannot float within about 0.15 V of vss at 1.62 V, vlow
        costs the conducting PMOS's conductance, vlow floats only above about 1.75 V, a level
@@ -385,7 +385,7 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
      - major
      - make typ builds the extracted core and the sequencer's image first.
      - make typ on a fresh clone with an empty HOME.
-     - {{f38}}
+     - make typ on a fresh clone with an empty HOME printed f_low 1.2099 GHz, f_high 2.3706 GHz, ratio 0.5104 and amplitudes 455 and 410 mV in 24 min of wall time on a loaded machine. Fixed.
    * - 39
      - Both circuit faults sit in the lumped transformer, so no slip in a designed cell is
        planted.
@@ -393,7 +393,7 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
      - tests/faults/regulator_inputs_swapped.patch swaps the error amplifier's inputs. The
        start-up then leaves the pass device on and vcore sits near vdd.
      - [[fault]] on regulator_level, at every corner in CI.
-     - {{f39}}
+     - Caught at every corner by regulator_level (vcore 1.60 to 1.97 V under the patch, a run on a patched copy); in CI with the other faults. Fixed.
    * - 40
      - Two crossings fail: the first CML stage free-runs with a dead input at ff, 70 C, 1.62 V
        with low resistors, and the conducting low set's junctions see 426 mV at ff with
@@ -401,17 +401,18 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
      - major
      - See "Crossed corners".
      - make crossed.
-     - {{f40}}
+     - The gate-well case is gone on the regulated supply (see "Crossed corners"). The divider's hold at ff, 70 C, 1.62 V with low resistors is still open.
 
 Mode selection
 --------------
 ``make suppression`` runs the tank at codes 0, 4 and 7 in each mode with the unselected mode
-seeded at en (16 to 99 mV over the corners and codes, on top of the 1 mV kick), and reports
+seeded at en (29 to 54 mV over the corners and codes, on top of the 1 mV kick), and reports
 which mode wins and each mode's growth rate from 1 to 3 ns after en. The loss bench holds the
-passive tank (transformer, leads and mode gates) at common modes of 0.8 to 1.3 V and prints the
-worst ratio of the unselected mode's loss conductance to the selected mode's. Figures are from
-the extracted core with the 300 um gate sets, from the suppression and loss benches at each
-corner (the runs that ``make suppression`` makes).
+passive tank (transformer, leads and mode gates on the regulated supply) at common modes from
+the tank's DC value to 100 mV above it, which covers the running values of the tank bench, and
+prints the worst ratio of the unselected mode's loss conductance to the selected mode's.
+Figures are from the extracted core with the regulator, from the suppression and loss benches
+at each corner (the runs that ``make suppression`` made on commit 6c312e3's circuits).
 
 .. list-table::
    :header-rows: 1
@@ -432,40 +433,42 @@ corner (the runs that ``make suppression`` makes).
      - selected
      - selected
    * - growth selected / unselected, low mode, code 4
-     - 0.46 / -1.15
-     - 0.55 / -3.91
-     - 0.30 / -2.58
-     - 0.73 / -0.11
-   * - growth selected / unselected, high mode, code 4
-     - 0.21 / -1.46
-     - 0.19 / -3.50
-     - -0.10 / -2.14
-     - 0.69 / -1.74
-   * - growth selected / unselected, low mode, code 7
-     - 0.69 / -1.41
-     - 0.80 / -4.52
-     - 0.52 / -2.87
-     - 1.06 / 0.25
-   * - growth selected / unselected, high mode, code 7
-     - 0.44 / -1.76
-     - 0.44 / -4.39
+     - 0.08 / -2.36
+     - 0.30 / -3.86
      - 0.11 / -2.36
-     - 1.02 / -1.12
+     - 0.01 / -2.39
+   * - growth selected / unselected, high mode, code 4
+     - 0.01 / -2.26
+     - 0.08 / -3.59
+     - -0.17 / -2.10
+     - 0.21 / -2.55
+   * - growth selected / unselected, low mode, code 7
+     - 0.29 / -2.63
+     - 0.54 / -4.50
+     - 0.30 / -2.27
+     - 0.26 / -2.85
+   * - growth selected / unselected, high mode, code 7
+     - 0.22 / -2.53
+     - 0.31 / -4.42
+     - 0.02 / -2.01
+     - 0.46 / -2.98
    * - loss ratio, low mode selected
-     - 7.34
-     - 3.33
-     - 5.46
-     - 9.26
+     - 2.49
+     - 3.48
+     - 3.49
+     - 1.85
    * - loss ratio, high mode selected
-     - 5.34
-     - 2.09
-     - 3.34
-     - 7.75
+     - 2.16
+     - 2.65
+     - 2.49
+     - 1.96
 
-The loss ratio is now at least 2.09 at every corner, where the 120 um gate sets gave 1.21 at
-ss_cold. At ss_hot the selected high mode grows slowly over the first 3 ns at code 4, while the
-tails and the bias still come up, and wins later. At ff_cold and code 7 the unselected high mode
-grows at 0.25/ns over the first 3 ns, a quarter of the selected low mode's rate, and loses.
+On the regulated supply the gates have about 0.1 to 0.5 V less drive than on vdd, and the tank
+common mode sits nearer the middle of their supply, so the loss ratio fell from at least 2.09
+to 1.85 at ff_cold, where vcore is lowest (1.45 V). It is still at least 2.16 at the other
+corners. The selected mode wins at codes 4 and 7 at every corner, and the unselected mode decays
+at 2.0/ns or faster in every case. The selected mode's growth over the first 3 ns is small at
+code 4, because the tails and the bias are still coming up, and it wins later.
 
 At code 0 (1 mA a cell) neither mode starts at any corner. From the growth rates at codes 0, 4
 and 7 the high mode needs roughly 1.8 mA a cell to start (an interpolation, not a run), because
@@ -477,10 +480,11 @@ have. This stays open as a limit of the tank at the lowest code.
 Crossed corners
 ---------------
 ``make crossed`` runs each block's shortest bench once at the crossings that the ranges allow,
-with the core extracted: ss at 1.62 V and 0 C with res and cap low (ss_cold_rclow), ff at 1.62 V
-and 70 C with typical res and cap (ff_hot_lv), and ff at 1.98 V and 0 C with res and cap high
-(ff_cold_rchigh). The corners are in benches/crossed.toml, which includes the project's
-configuration, so the locked corners stay as they are.
+with the core extracted and the regulator's schematic: ss at 1.62 V and 0 C with res and cap
+low (ss_cold_rclow), ff at 1.62 V and 70 C with typical res and cap (ff_hot_lv), and ff at
+1.98 V and 0 C with res and cap high (ff_cold_rchigh). The corners are in benches/crossed.toml,
+which includes the project's configuration, so the locked corners stay as they are. The figures
+below are from ``make crossed`` on the circuits of commit 6c312e3.
 
 .. list-table::
    :header-rows: 1
@@ -497,49 +501,59 @@ configuration, so the locked corners stay as they are.
      - 0.32, 0.36 pF
      - 0.33, 0.36 pF
      - 0.33, 0.36 pF
-   * - gates: channel Ron, worst over 0.6 to 1.1 V
-     - 72 ohm
-     - 24 ohm
-     - 6 ohm
+   * - gates: channel Ron on vcore, worst over 0.6 to 1.1 V
+     - 177 ohm
+     - 37 ohm
+     - 98 ohm
    * - divider: dead edges in 20 us, divide ratios
      - 0, 32 and 32
      - 0, 32 and 32
      - 0, 32 and 32
+   * - regulator: vcore, change over supply, phase margin
+     - 1507 mV, 0.93 mV, 70.2 deg
+     - 1449 mV, 1.81 mV, 75.6 deg
+     - 1449 mV, 1.74 mV, 77.8 deg
    * - tank: ratio
-     - 0.50952
-     - 0.50898
-     - 0.51102
+     - 0.50829
+     - 0.50777
+     - 0.50975
    * - tank: start-up low, high
-     - 11.4, 12.1 ns
-     - 16.3, 32.8 ns
-     - 8.9, 13.8 ns
+     - 18.1, 14.3 ns
+     - 35.0, 57.1 ns
+     - 15.7, 24.8 ns
+   * - tank: high-mode swing
+     - 485 mV
+     - 303 mV
+     - 357 mV
    * - tank: gate-well forward bias, low mode
-     - 290 mV
-     - 348 mV
-     - 426 mV
+     - 213 mV
+     - 228 mV
+     - 253 mV
 
-The first pass, on the schematic core, found the divider free-running with a dead input at
-ff_hot_lv (3268 fout edges in 20 us): the first CML stage settled into a small ring oscillation
-around its symmetric point, because its track pairs' loop gain beat its hold pairs'. The track
-pairs are now narrower and the hold pairs wider, the clock offset is a little larger, and the
-own row divider_dead_hot holds the case at tt's process with vdiv at 1.62 V and 70 C. Two misses
-are left and listed as open: the gate-well forward bias at ff_cold_rchigh, 426 mV against
-400 mV, and the first stage at ff, 70 C and 1.62 V with low resistors, which still free-runs
-with a dead input (89 fout edges in 600 ns of a cut-down run). Every other row of these benches
-holds at the three crossings, and the ratio stays within 0.26 % of its typical value.
+On the regulated supply the gate-well case of finding 40 is gone: the rails of the gates no
+longer follow vdd up to 1.98 V, and the conducting set's junctions see 253 mV at ff_cold_rchigh
+against 426 mV before. Every row of these benches holds at the three crossings, and the ratio
+stays within 0.19 % of its typical value. ``make crossed`` still ends with a failed run of the
+regulator bench at the two ff crossings, because ``signoff sim`` judges the row
+regulator_level_slow there, though the row names only the ss corners; vcore there is 1449 mV by
+design. The thinnest case is ff_hot_lv, where vcore is lowest and the devices are hot: the high
+mode settles at 303 mV and crosses the 300 mV threshold 57 ns after en, within the 100 ns row
+but with little margin.
 
-The bias, gm_ac, gates and tank rows of the table were run again on the core with the 300 um
-gate sets and the filtered well bias; the divider's cells did not change and its row is from
-the first pass. By an estimate from the sense network's currents, not a run, the off set's well
-currents pull the common-mode sense about 90 mV below the tank's common mode at ff_cold_rchigh,
-and the conducting set's n-well follows it. That would put the 426 mV on the PMOS side, and a
-sense that no off set draws on would bring it to about 340 mV.
+The divider's first stage at ff, 70 C and 1.62 V with low resistors was not rerun here, since
+no divider cell changed. It free-ran with a dead input there (89 fout edges in 600 ns of a
+cut-down divider run on the schematic) and stays open. An earlier pass, on the schematic core,
+found the divider free-running with a dead input at ff_hot_lv (3268 fout edges in 20 us), which
+led to the own row divider_dead_hot.
 
 Run times at tt
 ---------------
 The time of one run of each deck at tt, from its run folder (the first and last files that the
 run wrote), while four to nine other runs shared the eight cores. Steps are the transient points
-of every analysis in the deck.
+of every analysis in the deck. The table is from the core on vdd. With the regulator in the
+circuit the decks that run the whole oscillator take longer: the macro bench took about 20 to 24
+minutes of CPU a corner and the noise bench about 10 in the runs for this design, on a machine
+with ten runs sharing its eight cores, and the push bench's limit went from 20 to 40 minutes.
 
 .. list-table::
    :header-rows: 1

@@ -59,7 +59,7 @@ the drawn core for now, feeding the core's single supply pin.
 
 The core is drawn, and every figure below that includes it comes from its extracted netlist
 (capacitance only, fingers merged) with the regulator's schematic, unless it says schematic.
-The figures are from `make check` on commit {{COMMIT}} (`signoff run signoff/furtwin.toml`, the same
+The figures are from `make check` on commit 6c312e3 (`signoff run signoff/furtwin.toml`, the same
 decks, netlists and seeds as CI), at the four corners of the locked limits (tt; ss at 1.62 V and
 0 C or 70 C; ff at 1.98 V and 0 C), with the bench named in the table. A single bench is rerun
 with `signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0`, and `make typ` is
@@ -67,11 +67,29 @@ the macro run at tt.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench | Limit |
 |---|---|---|---|---|---|---|
-{{RESULTS}}
+| Ratio, core and first divider stages | 0.50880 | 0.50977 | 0.50968 | 0.50748 | tank | 0.49 to 0.52, within 0.5 % of tt |
+| f_low, f_high (GHz) | 1.2115, 2.3811 | 1.1649, 2.2851 | 1.1576, 2.2712 | 1.2690, 2.5006 | tank | divider input range |
+| Amplitude low, high (mV, differential peak) | 456, 412 | 536, 393 | 546, 332 | 349, 465 | tank |  |
+| Start-up low, high (ns) | 19.7, 22.9 | 14.0, 20.1 | 18.5, 37.4 | 23.5, 16.0 | tank | 100 |
+| Frequency drift over the window, low, high (ppm) | 0.6, 0.9 | 1.2, 2.0 | 3.8, 4.1 | 0.2, 1.5 | tank | 5, own rows |
+| Least NMOS Vds, low, high mode (mV) | 287, 313 | 172, 241 | 266, 384 | 355, 294 | tank | 150, own rows |
+| Common mode low, high (mV) | 780, 771 | 738, 703 | 867, 823 | 735, 755 | tank |  |
+| Tail voltage, low, high mode (mV) | 252, 243 | 290, 259 | 312, 266 | 197, 219 | tank |  |
+| Push residual share | 0.077 | 0.089 | 0.110 |  | push | at most 1 |
+| Pushing, residual (ppm) | 10.9, 3.9 | 14.6, 4.4 | 15.2, 5.5 |  | push |  |
+| vcore at 1.62, 1.80, 1.98 V, low mode (mV) | 1477.0, 1477.7, 1478.2 | 1507.0, 1507.6, 1508.0 | 1505.8, 1506.7, 1507.0 |  | push |  |
+| Ripple spur low, high (dBc) | -88.0, -76.2 | -78.7, -70.2 | -75.4, -66.2 | -87.0, -76.8 | spur | -40 |
+| Cell current change over 1.62 to 1.98 V (%), schematic | 0.52 | 0.67 | 0.57 | 0.46 | bias | 1, own row |
+| Phase noise at 1 MHz, low, high (dBc/Hz, estimate) | -118.4, -114.6 | -121.1, -116.0 | -120.6, -115.5 | -116.0, -114.8 | noise | -115 high, stretch |
+| Regulator noise through the vcore slope, low, high (dBc/Hz) | -127.3, -116.5 | -135.9, -118.8 | -132.0, -119.6 | -133.0, -116.5 | noise |  |
+| Model ratio against the transistors (%) | 0.062 | 0.112 | 0.058 | 0.041 | model | 0.2 |
 
-{{MACRO}}
+The whole macro (macro bench, extracted core) gives a ratio of 0.5090 to 0.5114 over the corners, 0.5104 at tt, with the ratio rebuilt from the counts at 0.500 to 0.529. The count error is 0.34 to 0.56 counts, and the power 20.3 and 20.5 mW at tt against the 30 mW limit (15.1 and 15.1 mW on vdd, which feeds the regulator and the core). Settling after a mode change takes 63 ns at tt, 57 and 63 ns at the ss corners and 39 ns at ff_cold, against the stretch goal of 200 ns.
 
-{{BEAD}}
+A 3 pH bead lowers the ratio by 605 ppm (bead bench, tt, extracted core, limit 565 to 685).
+Over ten fixed-seed mismatch samples at tt the core ratio spans 0.50865 to 0.50898, within
+0.035 % of its typical value (tank bench, extracted core), and over the corners it stays within
+0.26 % of it.
 
 The datasheet ("furtwin datasheet") gives every row of the specification and every own row at
 each corner with its limit and source, the pins and operating conditions, the power by supply,
@@ -185,7 +203,20 @@ decap and everything that vcore feeds, so that both paths back to the amplifier 
 and the reference through ireg) are in the measured loop. The core runs at mid code with its
 coils held by their resistance.
 
-{{REGTABLE}}
+The figures are from the same `make check` run on commit 6c312e3.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| vcore (mV) | 1477.6 | 1507.0 | 1505.8 | 1448.6 | 1490 to 1520 at the ss corners, at most 1520 |
+| vcore change over 1.62 to 1.98 V (mV) | 1.19 | 0.94 | 1.17 | 1.73 | 3 |
+| Phase margin, worst of four (deg) | 74.1 | 75.0 | 75.1 | 73.4 | 45, locked |
+| Loop gain at 1.62 V, 1.98 V (dB) | 43.1, 49.7 | 40.0, 53.2 | 36.9, 52.9 | 43.3, 45.6 |  |
+| Crossing at 1.62 V, 1.98 V (MHz) | 9.5, 11.4 | 8.1, 11.7 | 6.3, 10.4 | 10.9, 11.7 |  |
+| Step at en, at a mode change (mV) | 15.8, 4.7 | 13.2, 4.5 | 15.5, 4.6 | 14.1, 4.7 | 20 |
+| Back within 0.5 mV (ns) | 43 | 48 | 61 | 42 | 80 |
+| Start-up within 1 mV, from a 1 us vdd ramp (ns) | 5221 | 8586 | 9281 | 4966 | 12000 |
+| Quiescent current, ireg included (uA) | 372 | 365 | 380 | 364 | 500 |
+| Noise at 1 MHz (nV/rtHz) | 55 | 50 | 59 | 53 |  |
 
 The step at en is an overshoot rather than a droop. The tails steer their current from the
 dummy followers to the cells within a nanosecond, but the cells first draw it from the tail and
