@@ -136,20 +136,23 @@ ns after en, where the frequency drifts by at most 4.5 ppm. The filter's time co
 3 us, so after the supply and iref come up, en should wait about 20 us (seven time constants, an
 estimate that no bench runs).
 
-Two poly resistors of about 200 ohm sit where the high-mode gates sit (pp-sn, pn-sp). They carry
+Two poly resistors of about 160 ohm sit where the high-mode gates sit (pp-sn, pn-sp). They carry
 no current in the high mode and cut the low mode's tank resistance to a third, so that its swing
-(about 610 mV differential peak at tt, tank bench, extracted core) is set by the tail current
-and stays clear of the rails. More damping would help mode selection but moves the ratio over
-the corners (0.43 % at 139 ohm against 0.07 % at 196 ohm, tank bench on the schematic at every
-corner).
+(about 456 mV differential peak at tt, tank bench, extracted core) is set by the tail current
+and stays clear of the rails. Under the 1.50 V core supply the low mode's swing sets the NMOS
+pair's least Vds at ss_cold (172 mV against 150), and at ff with low resistors the swing must
+still pass 300 mV (349 mV), so the value sits between those two. More damping also moves the
+ratio over the corners (0.43 % at 139 ohm against 0.07 % at 196 ohm, tank bench on the schematic
+of the core on vdd).
 
 Both gate sets have their wells switched to the sensed tank common mode while they conduct, and
 to vss and vcore while they are off, so that each mode sees one set on and one off, alike in size
 and bias. The low mode's smaller swing keeps the conducting set's junctions under 400 mV of
-forward bias. The sets are 300 um NMOS and 300 um PMOS, 72 ohm at ss_cold (gates bench), so that
-the unselected mode loses at least twice what the selected one does at every corner (loss ratio
-at least 2.09, loss bench). The gates then take more than their 0.2 pF a coil budget, and the
-tank MIMs are 1.2 pF each.
+forward bias. The sets are 300 um NMOS and 300 um PMOS. On the regulated supply the unselected
+mode loses at least 2.16 times what the selected one does at tt and the ss corners, and 1.85
+times at ff_cold, where vcore is lowest (loss bench, make suppression), and the selected mode
+wins at codes 4 and 7 at every corner. The gates take more than their 0.2 pF a coil budget, and
+the tank MIMs are 1.2 pF each.
 
 The tail mirror switches binary-weighted groups at their drains, so its gate line does not move
 at en. While en is low each group's current is steered by a second switch into a dummy
