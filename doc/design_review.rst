@@ -112,7 +112,8 @@ Findings on the plan
      - On the first circuit, tt: amplitudes 1004/1086/1158 mV low and 378/438/489 mV high, and
        residual_share 8.6. Now, on the extracted core at tt (CI run on f171e83): amplitudes
        604/614/620 mV low and 436/444/450 mV high, f_low +995 ppm and f_high +1365 ppm at
-       1.62 V against 1.80 V, residual_share 1.49. Open (row push_residual, finding 27).
+       1.62 V against 1.80 V, residual_share 1.49. On the regulated core (CI run of 6c312e3,
+       extracted core) residual_share is 0.077 at tt. Fixed (findings 27 to 31).
    * - 10
      - A linear capacitance in the Verilog-A tank cannot hold 0.2 %.
      - major
@@ -301,8 +302,10 @@ ff_cold unless named otherwise.
        settles before the windows open.
      - push bench at tt, ss_cold and ss_hot, with both amplitudes and the drift of every
        window.
-     - residual_share 1.49, 2.97 and 1.91 (extracted core). The attempts are recorded in
-       "Attempts on push_residual". Open.
+     - On the core on vdd residual_share stayed at 1.49, 2.97 and 1.91 (extracted core). With
+       the core on its regulated supply it is 0.077, 0.089 and 0.110 at tt, ss_cold and ss_hot
+       (CI run of 6c312e3, extracted core). The attempts are recorded in "Attempts on
+       push_residual". Fixed.
 
 Findings on the push-row redesign
 ---------------------------------
