@@ -26,13 +26,14 @@ xhn2 pn mf sp bnh sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=24 ad=43.5 as=47.13 pd
 xhp2 pn mbb sp bph sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=24 ad=43.5 as=47.13 pd=307 ps=332.5
 
 * low-mode damping, where the high set sits
-* About 160 ohm each. They carry no current in the high mode, and in the low mode they cut
-* the tank resistance to a third, so its swing is set by the tail current and stays small
-* enough that the conducting gate set's junctions stay under 400 mV of forward bias. Under the
-* 1.50 V core supply the low mode's swing sets the NMOS pair's least Vds at ss_cold, and at ff
-* with low resistors it must still pass 300 mV, so the value sits between those two.
-xrx1 pp sn sky130_fd_pr__res_generic_po w=4 l=13
-xrx2 pn sp sky130_fd_pr__res_generic_po w=4 l=13
+* About 170 ohm each, in two halves. They carry no current in the high mode and set the low
+* mode's swing from the tail current. They are n+ diffusion, whose smaller corner spread and
+* steeper temperature coefficient than poly keep the swing above 300 mV at ff and 70 C with low
+* resistors while the NMOS pair keeps its Vds at ss_cold.
+xrx1a pp rx1 vss sky130_fd_pr__res_generic_nd w=4 l=2.83
+xrx1b rx1 sn vss sky130_fd_pr__res_generic_nd w=4 l=2.83
+xrx2a pn rx2 vss sky130_fd_pr__res_generic_nd w=4 l=2.83
+xrx2b rx2 sp vss sky130_fd_pr__res_generic_nd w=4 l=2.83
 
 * common-mode sense, 5 kohm a node: 10 kohm across a coil, 1.2 % of the high-mode loss
 xr1 pp cm vss sky130_fd_pr__res_high_po_0p35 l=5.25
