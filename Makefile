@@ -51,7 +51,7 @@ spur:
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSED_BENCHES := bias gm_ac gates divider regulator tank
-CROSSED_CORNERS := ss_cold_rclow ff_hot_lv ff_cold_rchigh
+CROSSED_CORNERS := ss_cold_rclow ff_hot_lv ff_hot_lv_rclow ff_cold_rchigh ff_hot_rchigh
 crossed:
 	@mkdir -p build/crossed
 	@rm -f build/crossed/summary.txt
