@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval plot {
-    variable corners {tt ss_cold ss_hot ff_cold}
+    variable corners {tt ss_cold ss_hot ff_cold ff_hot}
     variable push_corners {tt ss_cold ss_hot}
     variable supplies {1.62 1.80 1.98}
     variable ripple 20e6
@@ -168,7 +168,7 @@ proc plot::ratio {spec out samples} {
         set ratio($name) [value [figures $folder] ratio]
     }
 
-    # corners at 1 to 4 and samples from 6, with a gap between the groups
+    # corners at 1 to 5 and samples from 7, with a gap between the groups
     set text "# corners: position, name, ratio, change from tt in ppm\n"
     set position 0
     foreach name $names {

@@ -1,4 +1,4 @@
-# Ratio at the four corners and of the mismatch samples at tt
+# Ratio at the five corners and of the mismatch samples at tt
 # gnuplot -c ratio.gp DATA_FOLDER OUTPUT.png
 
 load ARG1.'/ratio_labels.gp'
@@ -13,7 +13,7 @@ set format y "%.5f"
 typical = real(tt)
 set ytics nomirror
 set y2tics
-set xrange [0:16]
+set xrange [0:17]
 set yrange [typical * (1 - 600e-6):typical * (1 + 600e-6)]
 set y2range [-600:600]
 set xtics nomirror rotate by -30

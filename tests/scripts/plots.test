@@ -242,7 +242,7 @@ test supply-3 {corner not run} -setup {
 
 proc ratio_spec {samples} {
     set spec [signals::temp_dir plots]
-    foreach corner {tt ss_cold ss_hot ff_cold} ratio {0.51 0.5102 0.50995 0.51} {
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} ratio {0.51 0.5102 0.50995 0.51 0.50985} {
         bench_run $spec tank $corner [list ratio $ratio]
     }
     for {set k 1} {$k <= $samples} {incr k} {
@@ -260,7 +260,7 @@ test ratio-1 {corners and samples against tt} -setup {
     list $corners $samples [dict get [labels [file join $out ratio_labels.gp]] tt]
 } -cleanup {
     file delete -force $spec $out
-} -result {{{1 "tt" 0.51000000 0.0} {2 "ss cold" 0.51020000 392.2} {3 "ss hot" 0.50995000 -98.0} {4 "ff cold" 0.51000000 0.0}} {{6 "1" 0.51001000 19.6} {7 "2" 0.51002000 39.2} {8 "3" 0.51003000 58.8}} 0.51000000}
+} -result {{{1 "tt" 0.51000000 0.0} {2 "ss cold" 0.51020000 392.2} {3 "ss hot" 0.50995000 -98.0} {4 "ff cold" 0.51000000 0.0} {5 "ff hot" 0.50985000 -294.1}} {{7 "1" 0.51001000 19.6} {8 "2" 0.51002000 39.2} {9 "3" 0.51003000 58.8}} 0.51000000}
 
 test ratio-2 {a sample missing} -setup {
     set spec [ratio_spec 9]
@@ -280,6 +280,32 @@ test ratio-3 {a run without a ratio} -setup {
 } -cleanup {
     file delete -force $spec $out
 } -returnCodes error -match glob -result {*ff_cold/post.log: no figure ratio}
+
+test ratio-4 {a run without the ff_hot corner} -setup {
+    set spec [ratio_spec 2]
+    file delete -force [file join $spec tank ff_hot]
+    set out [signals::temp_dir plotout]
+} -body {
+    plot::ratio $spec $out 2
+} -cleanup {
+    file delete -force $spec $out
+} -returnCodes error -match glob -result {*tank/ff_hot: no such run folder}
+
+test ratio-5 {the ten samples of make plots end inside the x range of ratio.gp} -setup {
+    set spec [ratio_spec 10]
+    set out [signals::temp_dir plotout]
+    set channel [open [file join $signals::root doc plots ratio.gp] r]
+    set script [read $channel]
+    close $channel
+} -body {
+    plot::ratio $spec $out 10
+    lassign [blocks [file join $out ratio.dat]] corners samples
+    regexp -line {^set xrange \[(\S+):(\S+)\]$} $script -> left right
+    list [lindex $corners end 0] [lindex $samples 0 0] [lindex $samples end 0] \
+        [expr {$left < 1 && [lindex $samples end 0] < $right}]
+} -cleanup {
+    file delete -force $spec $out
+} -result {5 7 16 1}
 
 # spur: 4 kHz and 9 kHz peak deviation at 20 MHz, with a frequency slope on the low mode
 
