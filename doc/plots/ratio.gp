@@ -14,12 +14,15 @@ typical = real(tt)
 set ytics nomirror
 set y2tics
 set xrange [0:17]
-set yrange [typical * (1 - 600e-6):typical * (1 + 600e-6)]
-set y2range [-600:600]
+# the specification's 0.5 % either side of tt, so that every corner is in view
+set yrange [typical * (1 - 6000e-6):typical * (1 + 6000e-6)]
+set y2range [-6000:6000]
 set xtics nomirror rotate by -30
 set grid ytics
 set key top right box opaque
 
 plot data index 0 using 1:3:xticlabels(2) with points pointtype 7 pointsize 1.5 title "corners", \
      ''   index 1 using 1:3:xticlabels(2) with points pointtype 9 pointsize 1.5 title "mismatch samples at tt", \
-     typical with lines dashtype 2 linecolor "gray40" title "tt"
+     typical with lines dashtype 2 linecolor "gray40" title "tt", \
+     typical * (1 + 5000e-6) with lines dashtype 3 linecolor "red" title "limit", \
+     typical * (1 - 5000e-6) with lines dashtype 3 linecolor "red" notitle
