@@ -45,7 +45,7 @@ tank:
 
 # 20 mV at 20 MHz on the divider supply, every corner
 spur:
-	for corner in tt ss_cold ss_hot ff_cold; do \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 		$(SIGNOFF) sim $(CONFIG) spur --corner $$corner --out build/spur_$$corner || exit 1; \
 	done
 
@@ -67,12 +67,12 @@ crossed:
 
 # mode-gate on-resistance, a design review run that gates nothing
 review:
-	for corner in tt ss_cold ss_hot ff_cold; do \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 		$(SIGNOFF) sim $(CONFIG) gates --corner $$corner --out build/review_gates_$$corner || exit 1; \
 	done
 
 # mode selection at codes 0, 4 and 7 and the passive loss ratio, every corner, recorded outside CI
-SUPPRESSION_CORNERS := tt ss_cold ss_hot ff_cold
+SUPPRESSION_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 # one row a figure, one column a corner, the corner taken from the log's folder
 SUPPRESSION_TABLE := \
