@@ -39,7 +39,9 @@ Pins
      - enables the tails. While low, 0.1 mA a cell holds the tank common mode.
    * - code0 to code2
      - in
-     - static tail setting, 1 mA + 0.5 mA x code a cell. Mid code is 4.
+     - static tail setting, 1 mA + 0.5 mA x code a cell. Mid code is 4. Codes 4 and 7 start the
+       selected mode at every corner. Code 0 starts neither mode at any corner, and code 1
+       neither mode at tt.
    * - mode
      - in
      - 0 selects the low mode, 1 the high mode
@@ -750,8 +752,8 @@ reasons.
 - At code 0 (1 mA a cell) neither mode starts at any corner. Codes 4 (mid code) and 7 start the
   selected mode at every corner (``make suppression``, extracted core, on the circuits of commit
   6c312e3). At ff_cold the unselected mode's loss is 1.85 times the selected mode's, under the
-  design's budget of 2, and it still decays at 2.4/ns or faster. Codes 1 to 3 have not been
-  run.
+  design's budget of 2, and it still decays at 2.4/ns or faster. Code 1 starts neither mode at
+  tt. Codes 2 and 3 have not been run.
 - At ff, 70 C and 1.62 V with low resistors the divider's first stage free-ran with a dead tank
   (89 fout edges in 600 ns, a cut-down divider bench on the schematic, before this design's
   changes, which did not touch the divider).

@@ -50,7 +50,7 @@ the drawn core for now, feeding the core's single supply pin.
 |---|---|---|
 | iref | in | 50 uA reference current |
 | en | in | enables the tails; low leaves 0.1 mA a cell to hold the tank common mode |
-| code0, code1, code2 | in | tail current, 1 mA + 0.5 mA x code a cell; mid code is 4 |
+| code0, code1, code2 | in | tail current, 1 mA + 0.5 mA x code a cell; mid code is 4. Codes 4 and 7 start the selected mode at every corner. Code 0 starts neither mode at any corner, and code 1 neither mode at tt. |
 | mode | in | 0 low mode, 1 high mode |
 | fout | out | tank frequency divided by 32, CMOS into 1 pF |
 | vdd, vdiv, vss | supply | supply of the core's regulator, divider supply, ground |
