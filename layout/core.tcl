@@ -193,19 +193,21 @@ proc mim {name w l x y} {
         strip [list [expr {$cx + $hw + 0.43}] [expr {$cy - $hl - 0.14}] [expr {$cx + $hw + 0.91}] [expr {$cy + $hl + 0.14}]]]
 }
 
-# Poly resistor, drawn upright with metal 1 pads at its north and south ends, or with axis x
-# lying with the pads at its west and east ends. The high and xhigh kinds share one pad geometry.
-proc poly_res {kind name w l x y {axis y}} {
-    if {$kind in {high xhigh}} {
+# Resistor, drawn upright with metal 1 pads at its north and south ends, or with axis x
+# lying with the pads at its west and east ends. The high and xhigh poly kinds share one pad
+# geometry. The n+ diffusion kind nd is drawn upright, with metal 1 only on the side of its
+# p-tap ring named by side (w or e), returned as its body, so that pad wiring can cross the rest.
+proc resistor {kind name w l x y {axis y} {side w}} {
+    if {$kind eq "nd"} {
+        new_device res_generic_nd $name w $w l $l [dict get {w viagl e viagr} $side] 100
+        set pad_x [expr {$w / 2.0}]
+        set pad_in 0.055
+        set pad_out 0.485
+    } else {
         new_device res_${kind}_po_[string map {. p} [format %.2f $w]] $name l $l
         set pad_x [expr {$w / 2.0 - 0.05}]
         set pad_in -0.055
         set pad_out 2.05
-    } else {
-        new_device res_generic_po $name w $w l $l
-        set pad_x [expr {$w / 2.0 - 0.02}]
-        set pad_in 0.055
-        set pad_out 2.1
     }
     if {$axis eq "x"} {
         select cell $name
@@ -221,9 +223,16 @@ proc poly_res {kind name w l x y {axis y}} {
             west [list [expr {$cx - $hl - $pad_out}] [expr {$cy - $pad_x}] [expr {$cx - $hl - $pad_in}] [expr {$cy + $pad_x}]] \
             east [list [expr {$cx + $hl + $pad_in}] [expr {$cy - $pad_x}] [expr {$cx + $hl + $pad_out}] [expr {$cy + $pad_x}]]]
     }
-    return [dict create box [list $x1 $y1 $x2 $y2] cx $cx cy $cy \
+    set device [dict create box [list $x1 $y1 $x2 $y2] cx $cx cy $cy \
         north [list [expr {$cx - $pad_x}] [expr {$cy + $hl + $pad_in}] [expr {$cx + $pad_x}] [expr {$cy + $hl + $pad_out}]] \
         south [list [expr {$cx - $pad_x}] [expr {$cy - $hl - $pad_out}] [expr {$cx + $pad_x}] [expr {$cy - $hl - $pad_in}]]]
+    if {$kind eq "nd"} {
+        set sign [dict get {w -1 e 1} $side]
+        set inner [expr {$cx + $sign * ($w / 2.0 + 0.41)}]
+        set outer [expr {$cx + $sign * ($w / 2.0 + 0.64)}]
+        dict set device body [list [expr {min($inner, $outer)}] [expr {$cy - $hl - 1.015}] [expr {max($inner, $outer)}] [expr {$cy + $hl + 1.015}]]
+    }
+    return $device
 }
 
 proc mid {rect axis} {
@@ -396,8 +405,8 @@ proc gm_cell {} {
     set y_gs [expr {[edge [dict get $cc1 box] n] + 1.5}]
     set y_g [expr {[edge [dict get $cc1 box] n] + 2.4}]
     set y_res [expr {$y_g - 3.0 - $bias_l / 2.0 - 2.91}]
-    set rb1 [poly_res high xrb1 0.35 $bias_l [expr {[edge [dict get $cc1 box] e] + 1.2}] $y_res]
-    set rb2 [poly_res high xrb2 0.35 $bias_l [expr {[edge [dict get $rb1 box] e] + 2.0}] $y_res]
+    set rb1 [resistor high xrb1 0.35 $bias_l [expr {[edge [dict get $cc1 box] e] + 1.2}] $y_res]
+    set rb2 [resistor high xrb2 0.35 $bias_l [expr {[edge [dict get $rb1 box] e] + 2.0}] $y_res]
     set cc2 [mim xcc2 $couple_w $couple_l [expr {[edge [dict get $rb2 box] e] + 2.0}] $y_b1]
 
     # channel under the NMOS pair
@@ -630,9 +639,9 @@ proc mode_gates {} {
         {xd1n nfet 3 0.15 1} {xd2n nfet 10 0.15 2} {xd3n nfet 10 0.15 2}
         {xwnl nfet 2 0.15 1} {xwnh nfet 2 0.15 1}
     }
-    # the damping resistors are drawn as two halves in series
+    # damping resistors, n+ diffusion in two halves
     set damping_w 4
-    set damping_l 13
+    set damping_l 5.66
     set sense_l 5.25
     set well_l 10
 
@@ -662,13 +671,14 @@ proc mode_gates {} {
     set half_l [expr {$damping_l / 2.0}]
     set order [list \
         {xrbnl high 0.35 well} {xrbpl high 0.35 well} {xr1 high 0.35 sense} {xr2 high 0.35 sense} \
-        {xrx1a generic 4 damp} {xrx1b generic 4 damp} {xrx2a generic 4 damp} {xrx2b generic 4 damp} \
+        [list xrx1a nd $damping_w damp w] [list xrx1b nd $damping_w damp e] \
+        [list xrx2a nd $damping_w damp w] [list xrx2b nd $damping_w damp e] \
         {xr3 high 0.35 sense} {xr4 high 0.35 sense} {xrbnh high 0.35 well} {xrbph high 0.35 well}]
     set x -26.55
     foreach entry $order {
-        lassign $entry name kind w use
+        lassign $entry name kind w use side
         set l [dict get [dict create well $well_l sense $sense_l damp $half_l] $use]
-        set res($name) [poly_res $kind $name $w $l $x 6.5]
+        set res($name) [resistor $kind $name $w $l $x 6.5 y $side]
         set x [expr {[edge [dict get $res($name) box] e] + 1.5}]
     }
     set r_top -1e9
@@ -693,9 +703,12 @@ proc mode_gates {} {
         lappend over_row [hook $res($name) north $y_cm4]
         lappend reach($net) [hook $res($name) south [dict get $y_c5 $net]]
     }
+    # The joiner of the halves crosses their inner p-tap sides, so each ring goes to vss from
+    # its outer side.
     foreach {a b} {xrx1a xrx1b xrx2a xrx2b} {
         set y [mid [dict get $res($a) south] y]
         wire m1 0.6 [mid [dict get $res($a) south] x] $y [mid [dict get $res($b) south] x] $y
+        lappend reach(vss) [hook $res($a) body $y_vss] [hook $res($b) body $y_vss]
     }
     foreach {net y} $y_c5 {
         track m2 $y [::tcl::mathfunc::min {*}$reach($net)] $spine($net)
@@ -885,21 +898,21 @@ proc well_bias {} {
 
     # The filter resistor is one straight device along the south edge, so at 175 um it runs
     # about 30 um past the block's east side, under the tail mirror's port columns.
-    set xrf [poly_res xhigh xrf {*}$filter_res 1.0 0.5 x]
+    set xrf [resistor xhigh xrf {*}$filter_res 1.0 0.5 x]
     set y_c0 [channel [edge [dict get $xrf box] n] {vss nbias nbf vcn}]
 
     # NMOS row with the replica's resistor to vss
     set y_n [expr {[dict get $y_c0 vcn] + 1.0}]
     set row [mos_row 1.0 $y_n 2.0 $sinks]
     lassign $row xmm xmmc xmp xmpc
-    set xrg [poly_res high xrg {*}$replica_res [expr {[right_of $row] + 2.0}] $y_n]
+    set xrg [resistor high xrg {*}$replica_res [expr {[right_of $row] + 2.0}] $y_n]
     set n_top [expr {max([top_of $row], [edge [dict get $xrg box] n])}]
     set y_c1 [channel $n_top {mms mps pm_n vbp_n xg_n pm vbp xg vgn}]
 
     # PMOS row: vbp's resistor outside the n-well, the master and vgn source, and the replica's
     # deep n-well, whose ring merges with the row's n-well at vdd
     set y_p [expr {[dict get $y_c1 vgn] + 1.5}]
-    set xrp [poly_res high xrp {*}$vbp_res 1.0 [expr {$y_p + 6.0}]]
+    set xrp [resistor high xrp {*}$vbp_res 1.0 [expr {$y_p + 6.0}]]
     set row_p [mos_row [expr {[edge [dict get $xrp box] e] + 3.0}] $y_p 2.0 $sources]
     lassign $row_p xpm xpg
     set p_top [top_of $row_p]
@@ -1194,11 +1207,11 @@ proc tail_mirror {} {
         set dev([dict get $device name]) $device
     }
     set x [expr {[right_of $row2] + 2.0}]
-    set xrcs [poly_res high xrcs 0.35 $cascode_res_l $x $y_l2]
+    set xrcs [resistor high xrcs 0.35 $cascode_res_l $x $y_l2]
     set x [expr {[edge [dict get $xrcs box] e] + 1.5}]
     set parts {}
     for {set part 0} {$part < $start_res_parts} {incr part} {
-        set res [poly_res high xrcn$part 0.35 [expr {double($start_res_l) / $start_res_parts}] $x $y_l2]
+        set res [resistor high xrcn$part 0.35 [expr {double($start_res_l) / $start_res_parts}] $x $y_l2]
         lappend parts $res
         set x [expr {[edge [dict get $res box] e] + 1.5}]
     }
