@@ -11,14 +11,14 @@ r0 times the high one, with r0 the ratio taken once without beads, and reads the
 difference. The macro divides the selected frequency by 32 to a CMOS output, and a
 SystemVerilog sequencer alternates the modes and counts fout in each.
 
-Every figure below names the run that made it and its netlist. "Extracted" means the core's
-Magic extraction (capacitance only, with each tank lead's 0.05 ohm budget at the level above),
-"schematic" the hand-written cells and "model" the Verilog-A tank. Unless a line says
-otherwise, figures come from one run of ``.ci/run`` (``signoff run signoff/furtwin.toml``
-within it) on a clean clone of commit 6c312e3, whose cells, benches and scripts are those this
-datasheet describes. That run took 94 minutes on 8 cores shared with other runs. The core runs from vcore,
-which the core regulator makes from vdd. The regulator is simulated from its schematic, since it
-is not drawn yet.
+Every figure below names the run that made it and its netlist. "Extracted" means the core's Magic
+extraction (capacitance only, with each tank lead's 0.05 ohm budget at the level above),
+"schematic" the hand-written cells and "model" the Verilog-A tank. Unless a line says otherwise,
+figures come from one run of ``.ci/run`` (``signoff run signoff/furtwin.toml`` within it) on a
+clean clone of commit 597de31, whose cells, benches and scripts are those this datasheet describes.
+That run took 70 minutes on 8 cores, shared for about its first ten minutes with ten other
+simulations. The core runs from vcore, which the core regulator makes from vdd. The regulator is
+simulated from its schematic, since it is not drawn yet.
 
 Pins
 ----
@@ -94,11 +94,14 @@ Operating conditions
 Normal operation
 ----------------
 
-After power-up and en, the selected mode reaches 300 mV differential within 14 to 38 ns
-(extracted, every corner). The sequencer (rtl/mode_sequencer.sv) starts in the high mode and
-alternates. In each window it drives mode, waits blank_cycles clk cycles, then counts fout for
-gate_cycles cycles and pulses valid for one clk cycle with the count in count_low or count_high.
-A count that would pass 2^32 - 1 saturates and sets overflow. A stopped fout reads zero.
+After power-up and en, the selected mode reaches 300 mV differential within 14 to 38 ns (extracted,
+every corner that CI runs, ff at 70 C included). It fails at one crossing of the ranges outside
+those corners. At ff, 70 C and 1.98 V with resistors and capacitors high the high mode settles at
+222 mV and never reaches 300 mV (tank bench, extracted, ``make crossed``). The sequencer
+(rtl/mode_sequencer.sv) starts in the high mode and alternates. In each window it drives mode,
+waits blank_cycles clk cycles, then counts fout for gate_cycles cycles and pulses valid for one clk
+cycle with the count in count_low or count_high. A count that would pass 2^32 - 1 saturates and
+sets overflow. A stopped fout reads zero.
 
 For a count N over a gate of T seconds, the tank frequency is 32 N / T. With counts N_low and
 N_high over equal gates, the ratio is N_low / N_high, and the bead's share of the low
@@ -107,14 +110,14 @@ frequency is 1 - N_low / (r0 N_high). A 3 pH bead lowers the ratio by about 600 
 Rows by corner
 --------------
 
-Each row of the specification and each of the project's own rows, with its limit and its figure
-at the four corners (tt at 1.80 V and 27 C, ss at 1.62 V and 0 or 70 C with resistors and
-capacitors high, ff at 1.98 V and 0 C with them low). The mismatch column spans ten fixed-seed
-samples at tt. The logic and flow rows, which no corner bears on, stand in the tt column. The
-bench behind each row and its netlist are listed after the table. Every binding row is met. The
-high-mode phase-noise stretch goal is missed at tt and ff_cold (see Phase noise). The ratio moves
-by at most 0.26 % over the corners and by 0.035 % over the mismatch samples from its typical
-value, against the specification's 0.5 %.
+Each row of the specification and each of the project's own rows, with its limit and its figure at
+the four corners of the locked limits (tt at 1.80 V and 27 C, ss at 1.62 V and 0 or 70 C with
+resistors and capacitors high, ff at 1.98 V and 0 C with them low) and at ff_hot (ff at 1.98 V and
+70 C with them low). The mismatch column spans ten fixed-seed samples at tt. The logic and flow
+rows, which no corner bears on, stand in the tt column. The bench behind each row and its netlist
+are listed after the table. Every binding row is met. The high-mode phase-noise stretch goal is
+missed at tt and ff_cold (see Phase noise). The ratio moves by at most 0.35 % over the corners and
+by 0.040 % over the mismatch samples from its typical value, against the specification's 0.5 %.
 
 .. rows by corner begin
 
@@ -122,7 +125,7 @@ value, against the specification's 0.5 %.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 9 9 9 9 12 12
+   :widths: 26 14 8 8 8 8 8 10 10
 
    * - Row
      - Limit
@@ -130,11 +133,13 @@ value, against the specification's 0.5 %.
      - ss_cold
      - ss_hot
      - ff_cold
+     - ff_hot
      - Mismatch, tt
      - Other
    * - Whole macro at typical, low-to-high frequency ratio
      - 0.49 to 0.52
-     - 0.51039
+     - 0.51085
+     -
      -
      -
      -
@@ -142,15 +147,17 @@ value, against the specification's 0.5 %.
      -
    * - Whole macro, sequencer counts against the measured f/32, both modes
      - at most 1 counts
-     - 0.558
-     - 0.549
-     - 0.342
-     - 0.343
+     - 0.536
+     - 0.557
+     - 0.892
+     - 0.323
+     - 0.128
      -
      -
    * - Core ratio at typical, the reference of both drift goals
      - 0.49 to 0.52
-     - 0.5088
+     - 0.50926
+     -
      -
      -
      -
@@ -158,18 +165,20 @@ value, against the specification's 0.5 %.
      -
    * - Core ratio, lowest over corners
      - at least 0.49
-     - 0.5088
-     - 0.50977
-     - 0.50968
-     - 0.50748
+     - 0.50926
+     - 0.50991
+     - 0.5099
+     - 0.50826
+     - 0.50749
      -
      -
    * - Core ratio, highest over corners
      - at most 0.52
-     - 0.5088
-     - 0.50977
-     - 0.50968
-     - 0.50748
+     - 0.50926
+     - 0.50991
+     - 0.5099
+     - 0.50826
+     - 0.50749
      -
      -
    * - Core ratio, lowest mismatch sample
@@ -178,7 +187,8 @@ value, against the specification's 0.5 %.
      -
      -
      -
-     - 0.50865 to 0.50898 (10)
+     -
+     - 0.50906 to 0.50935 (10)
      -
    * - Core ratio, highest mismatch sample
      - at most 0.52
@@ -186,27 +196,31 @@ value, against the specification's 0.5 %.
      -
      -
      -
-     - 0.50865 to 0.50898 (10)
+     -
+     - 0.50906 to 0.50935 (10)
      -
    * - Low mode, enable to 300 mV differential peak
      - at most 100 ns
-     - 19.698
-     - 14.03
-     - 18.457
-     - 23.504
+     - 17.631
+     - 14.037
+     - 18.03
+     - 18.767
+     - 34.393
      -
      -
    * - High mode, enable to 300 mV differential peak
      - at most 100 ns
-     - 22.894
-     - 20.113
-     - 37.424
-     - 16
+     - 22.909
+     - 20.346
+     - 37.891
+     - 16.008
+     - 36.864
      -
      -
    * - Ratio drop for 3 pH on L1, L2 and M
      - 565 to 685 ppm
-     - 604.6
+     - 604.52
+     -
      -
      -
      -
@@ -214,30 +228,34 @@ value, against the specification's 0.5 %.
      -
    * - f_low minus rebuilt f_low over 1.62 to 1.98 V, as a share of max(pushing/4, 50 ppm)
      - at most 1
-     - 0.0772
-     - 0.0888
-     - 0.1104
+     - 0.068
+     - 0.1014
+     - 0.1364
+     -
      -
      -
      -
    * - Low mode ripple spur from the frequency deviation
      - at most -40 dBc
-     - -88.05
-     - -78.65
+     - -86.74
+     - -78.82
      - -75.36
-     - -86.97
+     - -86.53
+     - -77.06
      -
      -
    * - High mode ripple spur from the frequency deviation
      - at most -40 dBc
-     - -76.18
-     - -70.25
-     - -66.19
-     - -76.8
+     - -76.11
+     - -70.4
+     - -66.12
+     - -77
+     - -71.05
      -
      -
    * - Low mode, input cycles per output cycle over 16 output cycles
      - 31.97 to 32.03
+     - 32
      - 32
      - 32
      - 32
@@ -248,13 +266,15 @@ value, against the specification's 0.5 %.
      - 31.97 to 32.03
      - 32
      - 32
-     - 32.001
+     - 31.999
+     - 32
      - 32
      -
      -
    * - Whole macro power, low mode
      - at most 30 mW
-     - 20.349
+     - 20.396
+     -
      -
      -
      -
@@ -262,7 +282,8 @@ value, against the specification's 0.5 %.
      -
    * - Whole macro power, high mode
      - at most 30 mW
-     - 20.534
+     - 20.532
+     -
      -
      -
      -
@@ -270,23 +291,26 @@ value, against the specification's 0.5 %.
      -
    * - Core regulator loop phase margin, worst over vdd at 1.62 and 1.98 V and the core's load with en low and running
      - at least 45 deg
-     - 74.121
+     - 74.12
      - 75.02
      - 75.067
      - 73.45
+     - 73.026
      -
      -
    * - Model ratio against the transistors, same corner
      - at most 0.2 %
-     - 0.0624
-     - 0.1116
-     - 0.0578
-     - 0.0412
+     - 0.0679
+     - 0.1097
+     - 0.0589
+     - 0.0596
+     - 0.0123
      -
      -
    * - Self-checking sequencer bench, failed checks
      - at most 0
      - 0
+     -
      -
      -
      -
@@ -300,9 +324,11 @@ value, against the specification's 0.5 %.
      -
      -
      -
+     -
    * - Stock flow, routing and DRC violations
      - at most 0
      - 0
+     -
      -
      -
      -
@@ -316,6 +342,7 @@ value, against the specification's 0.5 %.
      -
      -
      -
+     -
    * - Worst setup or hold slack at the fast corner, 5% derate
      - at least 0 ns
      - 0.0889
@@ -324,24 +351,28 @@ value, against the specification's 0.5 %.
      -
      -
      -
+     -
    * - High mode at 1 MHz offset, Leeson estimate from .noise
      - at most -115 dBc/Hz, stretch
-     - -114.62
-     - -116
-     - -115.45
+     - -114.69
+     - -116.14
+     - -115.51
      - -114.77
+     - -117.11
      -
      -
    * - Settling within 100 ppm after a mode change
      - at most 200 ns, stretch
-     - 63.4
-     - 56.81
-     - 62.92
-     - 39.19
+     - 47.03
+     - 56.61
+     - 66.62
+     - 38.22
+     - 46.13
      -
      -
    * - fout edges after the tank input dies, first stage held by its clock offset
      - at most 0 edges
+     - 0
      - 0
      - 0
      - 0
@@ -355,6 +386,7 @@ value, against the specification's 0.5 %.
      -
      -
      -
+     -
      - 0 (tt temp=70 vdiv=1.62)
    * - gm cell capacitance besides its tank MIM, differential at 1.2 GHz
      - at most 0.6 pF
@@ -362,6 +394,7 @@ value, against the specification's 0.5 %.
      - 0.34787
      - 0.35116
      - 0.29889
+     - 0.31415
      -
      -
    * - gm cell capacitance besides its tank MIM, differential at 2.4 GHz
@@ -370,22 +403,25 @@ value, against the specification's 0.5 %.
      - 0.37553
      - 0.37536
      - 0.34741
+     - 0.3516
      -
      -
    * - Largest forward bias of a mode-gate junction in the low mode
      - at most 400 mV
-     - 234.81
-     - 259.05
-     - 295.28
-     - 176.63
+     - 253.85
+     - 255.89
+     - 300.9
+     - 205.99
+     - 227.02
      -
      -
    * - Largest forward bias of a mode-gate junction in the high mode
      - at most 400 mV
-     - 214.02
-     - 203.23
-     - 183.37
-     - 237.12
+     - 213.52
+     - 202.85
+     - 182.74
+     - 236.67
+     - 219.07
      -
      -
    * - Cell current at mid code over 1.62 to 1.98 V, largest change from its 1.80 V value, tails held
@@ -394,6 +430,7 @@ value, against the specification's 0.5 %.
      - 0.665
      - 0.56708
      - 0.45818
+     - 0.44086
      -
      -
    * - Cell current at mid code and 1.62 V, tails held
@@ -402,61 +439,69 @@ value, against the specification's 0.5 %.
      - 3.0095
      - 3.0167
      - 2.9916
+     - 2.9979
      -
      -
    * - Low-mode frequency change between the first and last quarter of the measurement window
      - at most 5 ppm
-     - 0.6
-     - 1.25
-     - 3.76
-     - 0.19
+     - 0.67
+     - 1.02
+     - 2.71
+     - 0.06
+     - 1.17
      -
      -
    * - High-mode frequency change between the first and last quarter of the measurement window
      - at most 5 ppm
-     - 0.91
-     - 2.03
-     - 4.06
-     - 1.54
+     - 0.63
+     - 2.12
+     - 4.32
+     - 0.07
+     - 0.77
      -
      -
    * - Least Vds of the NMOS pair over a low-mode cycle
      - at least 150 mV
-     - 287.03
-     - 171.9
-     - 265.61
-     - 354.55
+     - 267.43
+     - 175.52
+     - 259.95
+     - 322.49
+     - 454.89
      -
      -
    * - Least Vsd of the PMOS pair over a low-mode cycle
      - at least 150 mV
-     - 471.46
-     - 496.37
-     - 368.6
-     - 539.83
+     - 445.14
+     - 503.45
+     - 360.66
+     - 501.25
+     - 382.08
      -
      -
    * - Least Vds of the NMOS pair over a high-mode cycle
      - at least 150 mV
-     - 313.41
-     - 240.91
-     - 384.19
-     - 294.38
+     - 313.94
+     - 241.37
+     - 384.84
+     - 294.81
+     - 466.07
      -
      -
    * - Least Vsd of the PMOS pair over a high-mode cycle
      - at least 150 mV
-     - 502.25
-     - 607.39
-     - 518.62
-     - 462.71
+     - 502.92
+     - 608.1
+     - 519.37
+     - 463.25
+     - 392.37
      -
      -
    * - Ratio rebuilt from the two counts over equal gates (one count either way at 24-cycle gates)
      - 0.45 to 0.55
      - 0.51429
      - 0.52941
-     - 0.5
+     - 0.51515
+     - 0.51351
      - 0.51351
      -
      -
@@ -466,6 +511,7 @@ value, against the specification's 0.5 %.
      - 1507
      - 1505.8
      - 1448.6
+     - 1450.9
      -
      -
    * - vcore with the core running at mid code, at the slow corners
@@ -476,36 +522,41 @@ value, against the specification's 0.5 %.
      -
      -
      -
+     -
    * - vcore change over vdd 1.62 to 1.98 V, core running
      - at most 3 mV
      - 1.1896
      - 0.94139
-     - 1.1693
+     - 1.1711
      - 1.7313
+     - 1.7987
      -
      -
    * - Largest vcore step at en, either way
      - at most 20 mV
-     - 15.804
-     - 13.248
-     - 15.523
-     - 14.105
+     - 15.813
+     - 13.257
+     - 15.526
+     - 14.11
+     - 16.512
      -
      -
    * - Largest vcore step at a mode change, either way
      - at most 20 mV
-     - 4.7162
-     - 4.491
-     - 4.5684
-     - 4.6624
+     - 4.7153
+     - 4.4902
+     - 4.5673
+     - 4.6617
+     - 4.9425
      -
      -
    * - Time after en or a mode change until vcore stays within 0.5 mV of its new level
      - at most 80 ns
-     - 42.813
-     - 48.317
-     - 61.166
+     - 42.798
+     - 48.318
+     - 61.096
      - 42.287
+     - 50.327
      -
      -
    * - Time from the start of a 1 us vdd ramp until vcore stays within 1 mV of its running level
@@ -514,6 +565,7 @@ value, against the specification's 0.5 %.
      - 8585.8
      - 9280.8
      - 4966.4
+     - 4321.2
      -
      -
    * - Regulator supply current less the core's, ireg included
@@ -522,6 +574,7 @@ value, against the specification's 0.5 %.
      - 365.09
      - 380.13
      - 364.18
+     - 383.79
      -
      -
    * - Largest distance of vcore in the noise and loop-gain operating points from the transient's running level
@@ -530,6 +583,7 @@ value, against the specification's 0.5 %.
      - 0.97963
      - 1.2075
      - 1.7183
+     - 1.8167
      -
      -
 
@@ -570,7 +624,7 @@ value, against the specification's 0.5 %.
 Power
 -----
 
-At tt and mid code the macro draws 20.3 mW in the low mode and 20.5 mW in the high mode, against
+At tt and mid code the macro draws 20.4 mW in the low mode and 20.5 mW in the high mode, against
 the specification's 30 mW (macro bench, extracted core, run named above). By supply:
 
 .. list-table::
@@ -586,11 +640,11 @@ the specification's 30 mW (macro bench, extracted core, run named above). By sup
      - 15.1 mW
      - cells 10.8 mW, rest 2 mW
    * - vdiv: divider chain, dummy, output buffer
-     - 5.2 mW
+     - 5.3 mW
      - 5.5 mW
      - 6 mW
    * - Whole macro
-     - 20.3 mW
+     - 20.4 mW
      - 20.5 mW
      - 30 mW (limit)
 
@@ -599,7 +653,8 @@ bias: 1.34 mA in the well bias, whose n-well sinks run at 800 uA so that vbp rec
 about 20 ns of en, about 0.33 mA in the tail mirror, and 0.37 mA of the regulator's own current,
 so the rest is over its 2 mW budget by about 1.5 mW, which the 30 mW limit allows. Every milliamp
 of the core is drawn from vdd through the pass device, so the core's power scales with vdd, not
-with vcore. At the ss corners the macro draws 18.0 to 18.4 mW, at ff_cold 22.3 and 22.7 mW.
+with vcore. At the ss corners the macro draws 18.0 to 18.4 mW, at ff_cold 22.4 and 22.7 mW and at
+ff_hot 22.8 and 23.0 mW.
 
 Phase noise and frequency floor
 -------------------------------
@@ -618,53 +673,62 @@ estimate, so its oscillator part is a lower bound.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 35 13 13 13 13 13
 
    * - Figure
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
+     - ff_hot
    * - Phase noise at 1 MHz, low mode (dBc/Hz)
-     - -118.4
-     - -121.1
-     - -120.6
-     - -116.0
+     - -119.1
+     - -120.9
+     - -120.8
+     - -117.4
+     - -116.9
    * - Phase noise at 1 MHz, high mode (dBc/Hz, stretch goal -115)
-     - -114.6
-     - -116.0
+     - -114.7
+     - -116.1
      - -115.5
      - -114.8
+     - -117.1
    * - Leeson part, low and high mode (dBc/Hz)
-     - -119.0, -119.0
-     - -121.2, -119.3
-     - -120.9, -117.5
-     - -116.1, -119.7
+     - -119.7, -119.0
+     - -121.1, -119.3
+     - -121.1, -117.5
+     - -117.5, -119.7
+     - -117.0, -117.7
    * - Regulator part, low and high mode (dBc/Hz)
-     - -127.3, -116.5
-     - -135.9, -118.8
-     - -132.0, -119.6
-     - -133.0, -116.5
+     - -128.2, -116.7
+     - -135.9, -119.0
+     - -132.8, -119.8
+     - -135.5, -116.5
+     - -136.2, -125.8
    * - vcore noise at 1 MHz (nV/rtHz)
      - 55
      - 50
      - 59
      - 53
+     - 63
    * - Frequency slope against vcore, low and high mode (ppm/mV)
-     - -9.06, -15.90
-     - -3.85, -14.18
-     - -5.17, -10.97
-     - -4.71, -16.14
+     - -8.23, -15.70
+     - -3.86, -13.75
+     - -4.74, -10.76
+     - -3.53, -16.15
+     - 2.77, -4.62
    * - Loaded Q, low and high mode
-     - 3.2, 6.4
-     - 3.6, 6.2
-     - 3.7, 6.1
-     - 2.8, 6.7
+     - 3.4, 6.4
+     - 3.5, 6.2
+     - 3.8, 6.1
+     - 3.0, 6.7
+     - 3.2, 6.6
    * - Floor of a 1 s count, low and high mode (ppb)
      - 26.4, 13.4
      - 27.4, 14.0
      - 27.6, 14.1
-     - 25.2, 12.8
+     - 25.1, 12.8
+     - 25.4, 12.9
 
 The regulator's part is comparable with the oscillator's own in the high mode, whose frequency
 moves faster with vcore, so the high mode's estimate is at or near the -115 dBc/Hz stretch goal.
@@ -681,28 +745,32 @@ transistors' within 0.2 %:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 35 13 13 13 13 13
 
    * - Figure
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
+     - ff_hot
    * - Transistor ratio (short tank run, extracted core on the regulator)
-     - 0.50881
-     - 0.50977
-     - 0.50965
-     - 0.50750
+     - 0.50926
+     - 0.50990
+     - 0.50987
+     - 0.50827
+     - 0.50751
    * - Model ratio
-     - 0.50849
-     - 0.50920
-     - 0.50935
-     - 0.50729
+     - 0.50891
+     - 0.50934
+     - 0.50957
+     - 0.50797
+     - 0.50744
    * - Model ratio error (%)
-     - 0.062
-     - 0.112
-     - 0.058
-     - 0.041
+     - 0.068
+     - 0.110
+     - 0.059
+     - 0.060
+     - 0.012
 
 The model reads low at every corner, mostly in the low mode. Its tanh makes about twice the
 transistors' third harmonic, which accounts for about 0.03 % of it.
@@ -747,19 +815,22 @@ Known limits
 These are measured and unmet, and stay open in the project's list of pending items with their
 reasons.
 
-- Settling after a mode change is 63 ns at tt, 57 and 63 ns at the ss corners and 39 ns at ff_cold (macro bench, extracted core), against the 200 ns
-  stretch goal.
 - At code 0 (1 mA a cell) neither mode starts at any corner. Codes 4 (mid code) and 7 start the
   selected mode at every corner (``make suppression``, extracted core, on the circuits of commit
-  6c312e3). At ff_cold the unselected mode's loss is 1.85 times the selected mode's, under the
+  597de31). At ff_cold the unselected mode's loss is 1.89 times the selected mode's, under the
   design's budget of 2, and it still decays at 2.4/ns or faster. Code 1 starts neither mode at
   tt. Codes 2 and 3 have not been run.
-- At ff, 70 C and 1.62 V with low resistors the divider's first stage free-ran with a dead tank
-  (89 fout edges in 600 ns, a cut-down divider bench on the schematic, before this design's
-  changes, which did not touch the divider).
-- At ff, 70 C and 1.62 V with typical resistors the high mode reaches 303 mV and crosses the
-  300 mV start-up threshold 57 ns after en (tank bench, extracted core, ``make crossed``), which
-  meets the 100 ns row with little margin. This crossing is outside the locked corners.
+- At ff, 70 C and 1.98 V with resistors and capacitors high the start-up row fails. The high
+  mode settles at 222 mV and never reaches 300 mV, and its frequency still moves by 24 ppm over
+  the window (tank bench, extracted core, ``make crossed``). At the same crossing the divider
+  loses cycles of a 2.7 GHz test tone (divider bench, schematic), while the tank there runs at
+  2.28 GHz. This crossing is outside the corners that CI runs.
+- At ff, 70 C and 1.62 V with low resistors the divider's first stage free-runs with a dead tank
+  (89 fout edges in 600 ns, a cut-down divider bench on the schematic), and the divider bench
+  there does not finish within its 20 minutes (``make crossed``).
+- At ff, 70 C and 1.62 V with typical resistors the high mode reaches 302 mV and crosses the
+  300 mV start-up threshold 58 ns after en (tank bench, extracted core, ``make crossed``), which
+  meets the 100 ns row with little margin. This crossing is outside the corners that CI runs.
 - The core regulator is a schematic leaf beside the drawn core and is not drawn yet.
 
 Curves

@@ -90,11 +90,10 @@ Findings on the plan
      - major
      - Short benches built on the tank; every deck timed once at tt.
      - Time and steps from each deck's log at tt (ms a step).
-     - See the timing table below, from an earlier landing. The macro bench on the extracted
-       core took 7.3 min at tt inside the CI run, over the 6 min budget. The whole of .ci/run on
-       a clean clone took 23 min on 8 cores, and 30.7 min once the model bench (four corners
-       and its fault, about 2.5 min each), the logic bench and the flow (about 5 min) joined
-       it. Open.
+     - See the timing table below, from an earlier landing. With the regulator in the circuit
+       one run of the macro bench took 14 to 16 min inside the CI run of 597de31, over the 6 min
+       budget. That whole .ci/run, on a clean clone with five corners, took 70 min on 8 cores.
+       Open.
    * - 8
      - A dead tank can give a live-looking count, since an AC-coupled CML stage free-runs.
      - major
@@ -112,8 +111,8 @@ Findings on the plan
      - On the first circuit, tt: amplitudes 1004/1086/1158 mV low and 378/438/489 mV high, and
        residual_share 8.6. Now, on the extracted core at tt (CI run on f171e83): amplitudes
        604/614/620 mV low and 436/444/450 mV high, f_low +995 ppm and f_high +1365 ppm at
-       1.62 V against 1.80 V, residual_share 1.49. On the regulated core (CI run of 6c312e3,
-       extracted core) residual_share is 0.077 at tt. Fixed (findings 27 to 31).
+       1.62 V against 1.80 V, residual_share 1.49. On the regulated core (CI run of 597de31,
+       extracted core) residual_share is 0.068 at tt. Fixed (findings 27 to 31).
    * - 10
      - A linear capacitance in the Verilog-A tank cannot hold 0.2 %.
      - major
@@ -303,8 +302,8 @@ ff_cold unless named otherwise.
      - push bench at tt, ss_cold and ss_hot, with both amplitudes and the drift of every
        window.
      - On the core on vdd residual_share stayed at 1.49, 2.97 and 1.91 (extracted core). With
-       the core on its regulated supply it is 0.077, 0.089 and 0.110 at tt, ss_cold and ss_hot
-       (CI run of 6c312e3, extracted core). The attempts are recorded in "Attempts on
+       the core on its regulated supply it is 0.068, 0.101 and 0.136 at tt, ss_cold and ss_hot
+       (CI run of 597de31, extracted core). The attempts are recorded in "Attempts on
        push_residual". Fixed.
 
 Findings on the push-row redesign
@@ -337,15 +336,15 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
        130 mV from 0 to 70 C at ss.
      - regulator bench at every corner, own rows regulator_level (at most 1520 mV) and
        regulator_level_slow (at least 1490 mV at ss_cold and ss_hot); make crossed.
-     - vcore 1477.6, 1507.0, 1505.8 and 1448.6 mV at tt, ss_cold, ss_hot and ff_cold (regulator bench), 1507 mV at ss_cold_rclow and 1449 mV at the two ff crossings (make crossed). Fixed.
+     - vcore 1477.6, 1507.0, 1505.8, 1448.6 and 1450.9 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (regulator bench), 1507 mV at ss_cold_rclow and 1449 to 1451 mV at the four ff crossings (make crossed). Fixed.
    * - 29
      - Under 1.50 V the NMOS pair loses Vds at ss_cold (107 mV in a tank run against its own
        row of 150 mV).
      - blocker
-     - The low-mode damping went from 196 to 159 ohm, and vgn's replica resistor from 269 to
-       231 ohm, which leaves the tails at 0.2 to 0.3 V.
+     - The low-mode damping came down from 196 ohm to about 170 ohm (now n+ diffusion), and
+       vgn's replica resistor from 269 to 231 ohm, which leaves the tails at 0.2 to 0.3 V.
      - tank bench headroom rows at every corner; bias bench (icell_ma_core).
-     - Least NMOS Vds in the low mode 287, 172, 266 and 355 mV (tank bench, extracted core); tails 0.20 to 0.31 V. At 1.50 V with the tails at 0.22 V the cell current is about 6 % under its 1.62 V value (bias bench, icell_ma_core, schematic). Fixed.
+     - Least NMOS Vds in the low mode 267, 176, 260, 322 and 455 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (tank bench, extracted core); tails 0.21 to 0.31 V. At 1.50 V with the tails at 0.22 V the cell current is about 6 % under its 1.62 V value (bias bench, icell_ma_core, schematic). Fixed.
    * - 30
      - The tails step by 5.8 mA at en, and a mode change moves about 1.6 pC of gate charge,
        faster than the loop answers.
@@ -354,7 +353,7 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
        en is low, so vcore's load does not step. About 300 pF of decap on vcore.
      - regulator bench, own rows regulator_droop_en, regulator_droop_mode (at most 20 mV) and
        regulator_recovery (back within 0.5 mV within 80 ns); tank bench bias_settle_*.
-     - Step at en 13.2 to 15.8 mV, at a mode change 4.5 to 4.7 mV, back within 0.5 mV within 42 to 61 ns (regulator bench, every corner); the bias, vcore included, within 1 mV of its end value 36 to 56 ns after en (tank bench). Fixed, with the bias settling over its 20 ns budget as before (finding 21).
+     - Step at en 13.3 to 16.5 mV, at a mode change 4.5 to 4.9 mV, back within 0.5 mV within 42 to 61 ns (regulator bench, every corner); the bias, vcore included, within 1 mV of its end value 36 to 58 ns after en (tank bench). Fixed, with the bias settling over its 20 ns budget as before (finding 21).
    * - 31
      - The pass device is near triode at 1.62 V and saturated at 1.98 V, so the loop gain
        moves by 35 to 40 dB, and one stage near 40 dB would let vcore move 4 to 8 mV.
@@ -364,14 +363,14 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
        that it keeps some gain at 1.62 V.
      - regulator bench: locked row regulator_stability, own row regulator_supply (at most
        3 mV).
-     - Phase margin at least 73.4 deg, vcore change 0.94 to 1.73 mV over the supply range (regulator bench, every corner); at most 1.81 mV and at least 70.2 deg at the three crossings (make crossed). Fixed.
+     - Phase margin at least 73.0 deg, vcore change 0.94 to 1.80 mV over the supply range (regulator bench, every corner); at most 1.81 mV and at least 70.2 deg at the five crossings (make crossed). Fixed.
    * - 32
      - Equal swings in both modes cannot be held over the corners with one damping resistor.
      - major
      - No swing-ratio budget; the headroom rows, start-up and the divider's input range bound
        the swing.
      - tank bench amplitudes and headroom rows.
-     - Amplitudes low/high 456/412, 536/393, 546/332 and 349/465 mV (tank bench), every headroom row met. Covered.
+     - Amplitudes low/high 492/411, 527/392, 557/331, 408/464 and 387/370 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (tank bench), every headroom row met. Covered.
    * - 33 to 37
      - The floating core: levels cannot float within about 0.15 V of vss at 1.62 V, vlow
        costs the conducting PMOS's conductance, vlow floats only above about 1.75 V, a level
@@ -405,17 +404,23 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
      - See "Crossed corners".
      - make crossed.
      - The gate-well case is gone on the regulated supply (see "Crossed corners"). The divider's hold at ff, 70 C, 1.62 V with low resistors is still open.
+   * - 41
+     - At ff, 70 C, 1.98 V, low res and cap, the low mode settled at 274 mV.
+     - major
+     - n+ diffusion damping, half the poly's corner and temperature spread.
+     - tank bench at ff_hot.
+     - 387 mV, 34 ns. Fixed.
 
 Mode selection
 --------------
 ``make suppression`` runs the tank at codes 0, 4 and 7 in each mode with the unselected mode
-seeded at en (29 to 54 mV over the corners and codes, on top of the 1 mV kick), and reports
+seeded at en (28 to 112 mV over the corners and codes, on top of the 1 mV kick), and reports
 which mode wins and each mode's growth rate from 1 to 3 ns after en. The loss bench holds the
 passive tank (transformer, leads and mode gates on the regulated supply) at common modes from
 the tank's DC value to 100 mV above it, which covers the running values of the tank bench, and
 prints the worst ratio of the unselected mode's loss conductance to the selected mode's.
 Figures are from the extracted core with the regulator, from the suppression and loss benches
-at each corner (the runs that ``make suppression`` made on commit 6c312e3's circuits).
+at each corner (the runs that ``make suppression`` made on commit 597de31's circuits).
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +430,9 @@ at each corner (the runs that ``make suppression`` made on commit 6c312e3's circ
      - ss_cold
      - ss_hot
      - ff_cold
+     - ff_hot
    * - winner, code 0, low and high selected
+     - none, none
      - none, none
      - none, none
      - none, none
@@ -435,43 +442,51 @@ at each corner (the runs that ``make suppression`` made on commit 6c312e3's circ
      - selected
      - selected
      - selected
+     - selected
    * - growth selected / unselected, low mode, code 4
-     - 0.08 / -2.36
-     - 0.30 / -3.86
-     - 0.11 / -2.36
-     - 0.01 / -2.39
+     - 0.13 / -2.35
+     - 0.29 / -3.85
+     - 0.12 / -2.36
+     - 0.12 / -2.39
+     - -0.07 / -2.46
    * - growth selected / unselected, high mode, code 4
-     - 0.01 / -2.26
-     - 0.08 / -3.59
-     - -0.17 / -2.10
-     - 0.21 / -2.55
+     - 0.01 / -2.21
+     - 0.07 / -3.60
+     - -0.17 / -2.13
+     - 0.21 / -2.46
+     - -0.11 / -2.67
    * - growth selected / unselected, low mode, code 7
-     - 0.29 / -2.63
-     - 0.54 / -4.50
-     - 0.30 / -2.27
-     - 0.26 / -2.85
+     - 0.34 / -2.63
+     - 0.52 / -4.50
+     - 0.31 / -2.27
+     - 0.36 / -2.84
+     - 0.09 / -2.57
    * - growth selected / unselected, high mode, code 7
-     - 0.22 / -2.53
-     - 0.31 / -4.42
-     - 0.02 / -2.01
-     - 0.46 / -2.98
+     - 0.22 / -2.47
+     - 0.30 / -4.43
+     - 0.02 / -1.99
+     - 0.46 / -2.89
+     - 0.10 / -2.69
    * - loss ratio, low mode selected
-     - 2.49
-     - 3.48
-     - 3.49
-     - 1.85
+     - 2.61
+     - 3.44
+     - 3.54
+     - 1.99
+     - 4.08
    * - loss ratio, high mode selected
-     - 2.16
-     - 2.65
-     - 2.49
-     - 1.96
+     - 2.12
+     - 2.66
+     - 2.48
+     - 1.89
+     - 3.37
 
 On the regulated supply the gates have about 0.1 to 0.5 V less drive than on vdd, and the tank
 common mode sits nearer the middle of their supply, so the loss ratio fell from at least 2.09
-to 1.85 at ff_cold, where vcore is lowest (1.45 V). It is still at least 2.16 at the other
+to 1.89 at ff_cold, where vcore is lowest (1.45 V). It is at least 2.12 at the other
 corners. The selected mode wins at codes 4 and 7 at every corner, and the unselected mode decays
-at 2.0/ns or faster in every case. The selected mode's growth over the first 3 ns is small at
-code 4, because the tails and the bias are still coming up, and it wins later.
+at 1.98/ns or faster in every case. The selected mode's growth over the first 3 ns is small or
+slightly negative at code 4, because the tails and the bias are still coming up, and it wins
+later.
 
 At code 0 (1 mA a cell) neither mode starts at any corner. From the growth rates at codes 0, 4
 and 7 the high mode needs roughly 1.8 mA a cell to start (an interpolation, not a run), because
@@ -484,10 +499,16 @@ Crossed corners
 ---------------
 ``make crossed`` runs each block's shortest bench once at the crossings that the ranges allow,
 with the core extracted and the regulator's schematic: ss at 1.62 V and 0 C with res and cap
-low (ss_cold_rclow), ff at 1.62 V and 70 C with typical res and cap (ff_hot_lv), and ff at
-1.98 V and 0 C with res and cap high (ff_cold_rchigh). The corners are in benches/crossed.toml,
-which includes the project's configuration, so the locked corners stay as they are. The figures
-below are from ``make crossed`` on the circuits of commit 6c312e3.
+low (ss_cold_rclow), ff at 1.62 V and 70 C with typical res and cap (ff_hot_lv) and with them
+low (ff_hot_lv_rclow), and ff with res and cap high at 1.98 V and 0 C (ff_cold_rchigh) and at
+70 C (ff_hot_rchigh). The corners are in benches/crossed.toml, which includes the project's
+configuration, so the locked corners stay as they are. ff at 1.98 V and 70 C with res and cap
+low is the corner ff_hot of CI. The tank bench ran at every crossing, and the other benches at
+the two new ones, each as the ``signoff sim`` run that ``make crossed`` makes, on the circuits
+of commit 597de31. The other benches' figures at the first
+three crossings are from ``make crossed`` on commit 6c312e3, and the cells that they run have
+not changed since, apart from the damping resistors, which carry no DC current and which the
+gates bench takes out of its figure.
 
 .. list-table::
    :header-rows: 1
@@ -495,68 +516,91 @@ below are from ``make crossed`` on the circuits of commit 6c312e3.
    * - Bench
      - ss_cold_rclow
      - ff_hot_lv
+     - ff_hot_lv_rclow
      - ff_cold_rchigh
+     - ff_hot_rchigh
    * - bias: cell current at 1.62 V, change over supply
      - 3.009 mA, 0.69 %
      - 2.998 mA, 0.45 %
+     - 2.998 mA, 0.44 %
      - 2.991 mA, 0.47 %
+     - 2.998 mA, 0.45 %
    * - gm_ac: capacitance beside the MIM, low and high
      - 0.32, 0.36 pF
      - 0.33, 0.36 pF
+     - 0.32, 0.35 pF
      - 0.33, 0.36 pF
+     - 0.34, 0.36 pF
    * - gates: channel Ron on vcore, worst over 0.6 to 1.1 V
      - 177 ohm
      - 37 ohm
+     - 37 ohm
      - 98 ohm
+     - 37 ohm
    * - divider: dead edges in 20 us, divide ratios
      - 0, 32 and 32
      - 0, 32 and 32
+     - past 20 minutes, 32 and 32
      - 0, 32 and 32
+     - 0, 32 and cycles lost
    * - regulator: vcore, change over supply, phase margin
      - 1507 mV, 0.93 mV, 70.2 deg
      - 1449 mV, 1.81 mV, 75.6 deg
+     - 1449 mV, 1.80 mV, 73.0 deg
      - 1449 mV, 1.74 mV, 77.8 deg
+     - 1451 mV, 1.81 mV, 77.6 deg
    * - tank: ratio
-     - 0.50829
-     - 0.50777
-     - 0.50975
+     - 0.50877
+     - 0.50842
+     - 0.50749
+     - 0.50992
+     - 0.50916
    * - tank: start-up low, high
-     - 18.1, 14.3 ns
-     - 35.0, 57.1 ns
+     - 16.1, 14.3 ns
+     - 27.2, 57.8 ns
+     - 34.4, 37.9 ns
      - 15.7, 24.8 ns
-   * - tank: high-mode swing
-     - 485 mV
-     - 303 mV
-     - 357 mV
+     - 23.9 ns, never
+   * - tank: swing low, high
+     - 434, 484 mV
+     - 457, 302 mV
+     - 386, 369 mV
+     - 506, 357 mV
+     - 506, 222 mV
    * - tank: gate-well forward bias, low mode
-     - 213 mV
      - 228 mV
-     - 253 mV
+     - 265 mV
+     - 226 mV
+     - 257 mV
+     - 291 mV
 
 On the regulated supply the gate-well case of finding 40 is gone: the rails of the gates no
-longer follow vdd up to 1.98 V, and the conducting set's junctions see 253 mV at ff_cold_rchigh
-against 426 mV before. Every row of these benches holds at the three crossings, and the ratio
-stays within 0.19 % of its typical value. ``make crossed`` still ends with a failed run of the
-regulator bench at the two ff crossings, because ``signoff sim`` judges the row
-regulator_level_slow there, though the row names only the ss corners; vcore there is 1449 mV by
-design. The thinnest case is ff_hot_lv, where vcore is lowest and the devices are hot: the high
-mode settles at 303 mV and crosses the 300 mV threshold 57 ns after en, within the 100 ns row
-but with little margin.
+longer follow vdd up to 1.98 V, and the conducting set's junctions see at most 291 mV. The ratio
+stays within 0.35 % of its typical value at every crossing. ``make crossed`` ends with a failed
+run of the regulator bench at the ff crossings, because ``signoff sim`` judges the row
+regulator_level_slow there, though the row names only the ss corners. vcore there is 1449 to
+1451 mV by design.
 
-The divider's first stage at ff, 70 C and 1.62 V with low resistors was not rerun here, since
-no divider cell changed. It free-ran with a dead input there (89 fout edges in 600 ns of a
-cut-down divider run on the schematic) and stays open. An earlier pass, on the schematic core,
-found the divider free-running with a dead input at ff_hot_lv (3268 fout edges in 20 us), which
-led to the own row divider_dead_hot.
+Three crossings still miss. At ff_hot_rchigh the high mode settles at 222 mV and never reaches
+300 mV, and its frequency still moves by 24 ppm over the window. The high capacitors lower the
+high mode's tank resistance, and the damping, which carries no current in the high mode, does
+not reach it. At the same crossing the divider bench loses cycles of its 2.7 GHz test tone (17
+fout rises in 270 ns where about 22 are due), while the tank there runs at 2.28 GHz. At
+ff_hot_lv_rclow the divider's first stage free-runs with a dead input, as found earlier on a
+cut-down divider run on the schematic (89 fout edges in 600 ns), and the divider bench ran past
+its 20 minutes there. An earlier pass, on the schematic core, found the divider free-running
+with a dead input at ff_hot_lv (3268 fout edges in 20 us), which led to the own row
+divider_dead_hot. The thinnest case that passes is ff_hot_lv, where the high mode settles at
+302 mV and crosses the 300 mV threshold 58 ns after en.
 
 Run times at tt
 ---------------
 The time of one run of each deck at tt, from its run folder (the first and last files that the
 run wrote), while four to nine other runs shared the eight cores. Steps are the transient points
 of every analysis in the deck. The table is from the core on vdd. With the regulator in the
-circuit the decks that run the whole oscillator take longer: the macro bench took about 20 to 24
-minutes of CPU a corner and the noise bench about 10 in the runs for this design, on a machine
-with ten runs sharing its eight cores, and the push bench's limit went from 20 to 40 minutes.
+circuit the decks that run the whole oscillator take longer. In the CI run of 597de31, with
+eight runs sharing the eight cores, one run of the macro bench took 14 to 16 minutes, of the push
+bench 20 and of the noise bench 10 to 11, and the push bench's limit went from 20 to 40 minutes.
 
 .. list-table::
    :header-rows: 1

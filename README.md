@@ -59,37 +59,38 @@ the drawn core for now, feeding the core's single supply pin.
 
 The core is drawn, and every figure below that includes it comes from its extracted netlist
 (capacitance only, fingers merged) with the regulator's schematic, unless it says schematic.
-The figures are from `make check` on commit 6c312e3 (`signoff run signoff/furtwin.toml`, the same
-decks, netlists and seeds as CI), at the four corners of the locked limits (tt; ss at 1.62 V and
-0 C or 70 C; ff at 1.98 V and 0 C), with the bench named in the table. A single bench is rerun
-with `signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0`, and `make typ` is
-the macro run at tt.
+The figures are from `.ci/run` on a clean clone of commit 597de31 (`signoff run
+signoff/furtwin.toml`, the same decks, netlists and seeds as `make check`), at the four corners
+of the locked limits (tt; ss at 1.62 V and 0 C or 70 C; ff at 1.98 V and 0 C) and at ff_hot (ff
+at 1.98 V and 70 C, resistors and capacitors low), with the bench named in the table. A single
+bench is rerun with `signoff sim signoff/furtwin.toml BENCH --corner CORNER --samples 0`, and
+`make typ` is the macro run at tt.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Bench | Limit |
-|---|---|---|---|---|---|---|
-| Ratio, core and first divider stages | 0.50880 | 0.50977 | 0.50968 | 0.50748 | tank | 0.49 to 0.52, within 0.5 % of tt |
-| f_low, f_high (GHz) | 1.2115, 2.3811 | 1.1649, 2.2851 | 1.1576, 2.2712 | 1.2690, 2.5006 | tank | divider input range |
-| Amplitude low, high (mV, differential peak) | 456, 412 | 536, 393 | 546, 332 | 349, 465 | tank |  |
-| Start-up low, high (ns) | 19.7, 22.9 | 14.0, 20.1 | 18.5, 37.4 | 23.5, 16.0 | tank | 100 |
-| Frequency drift over the window, low, high (ppm) | 0.6, 0.9 | 1.2, 2.0 | 3.8, 4.1 | 0.2, 1.5 | tank | 5, own rows |
-| Least NMOS Vds, low, high mode (mV) | 287, 313 | 172, 241 | 266, 384 | 355, 294 | tank | 150, own rows |
-| Common mode low, high (mV) | 780, 771 | 738, 703 | 867, 823 | 735, 755 | tank |  |
-| Tail voltage, low, high mode (mV) | 252, 243 | 290, 259 | 312, 266 | 197, 219 | tank |  |
-| Push residual share | 0.077 | 0.089 | 0.110 |  | push | at most 1 |
-| Pushing, residual (ppm) | 10.9, 3.9 | 14.6, 4.4 | 15.2, 5.5 |  | push |  |
-| vcore at 1.62, 1.80, 1.98 V, low mode (mV) | 1477.0, 1477.7, 1478.2 | 1507.0, 1507.6, 1508.0 | 1505.8, 1506.7, 1507.0 |  | push |  |
-| Ripple spur low, high (dBc) | -88.0, -76.2 | -78.7, -70.2 | -75.4, -66.2 | -87.0, -76.8 | spur | -40 |
-| Cell current change over 1.62 to 1.98 V (%), schematic | 0.52 | 0.67 | 0.57 | 0.46 | bias | 1, own row |
-| Phase noise at 1 MHz, low, high (dBc/Hz, estimate) | -118.4, -114.6 | -121.1, -116.0 | -120.6, -115.5 | -116.0, -114.8 | noise | -115 high, stretch |
-| Regulator noise through the vcore slope, low, high (dBc/Hz) | -127.3, -116.5 | -135.9, -118.8 | -132.0, -119.6 | -133.0, -116.5 | noise |  |
-| Model ratio against the transistors (%) | 0.062 | 0.112 | 0.058 | 0.041 | model | 0.2 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench | Limit |
+|---|---|---|---|---|---|---|---|
+| Ratio, core and first divider stages | 0.50926 | 0.50991 | 0.50990 | 0.50826 | 0.50749 | tank | 0.49 to 0.52, within 0.5 % of tt |
+| f_low, f_high (GHz) | 1.2119, 2.3796 | 1.1643, 2.2835 | 1.1573, 2.2697 | 1.2703, 2.4993 | 1.2599, 2.4826 | tank | divider input range |
+| Amplitude low, high (mV, differential peak) | 492, 411 | 527, 392 | 557, 331 | 408, 464 | 387, 370 | tank |  |
+| Start-up low, high (ns) | 17.6, 22.9 | 14.0, 20.3 | 18.0, 37.9 | 18.8, 16.0 | 34.4, 36.9 | tank | 100 |
+| Frequency drift over the window, low, high (ppm) | 0.7, 0.6 | 1.0, 2.1 | 2.7, 4.3 | 0.1, 0.1 | 1.2, 0.8 | tank | 5, own rows |
+| Least NMOS Vds, low, high mode (mV) | 267, 314 | 176, 241 | 260, 385 | 322, 295 | 455, 466 | tank | 150, own rows |
+| Common mode low, high (mV) | 788, 771 | 736, 703 | 869, 823 | 745, 755 | 876, 875 | tank |  |
+| Tail voltage, low, high mode (mV) | 260, 243 | 288, 259 | 314, 266 | 207, 219 | 220, 217 | tank |  |
+| Push residual share | 0.068 | 0.101 | 0.136 |  |  | push | at most 1 |
+| Pushing, residual (ppm) | 11.5, 3.4 | 14.5, 5.1 | 16.0, 6.8 |  |  | push |  |
+| vcore at 1.62, 1.80, 1.98 V, low mode (mV) | 1477.1, 1477.7, 1478.3 | 1507.0, 1507.6, 1508.0 | 1505.8, 1506.6, 1507.0 |  |  | push |  |
+| Ripple spur low, high (dBc) | -86.7, -76.1 | -78.8, -70.4 | -75.4, -66.1 | -86.5, -77.0 | -77.1, -71.1 | spur | -40 |
+| Cell current change over 1.62 to 1.98 V (%), schematic | 0.52 | 0.67 | 0.57 | 0.46 | 0.44 | bias | 1, own row |
+| Phase noise at 1 MHz, low, high (dBc/Hz, estimate) | -119.1, -114.7 | -120.9, -116.1 | -120.8, -115.5 | -117.4, -114.8 | -116.9, -117.1 | noise | -115 high, stretch |
+| Regulator noise through the vcore slope, low, high (dBc/Hz) | -128.2, -116.7 | -135.9, -119.0 | -132.8, -119.8 | -135.5, -116.5 | -136.2, -125.8 | noise |  |
+| Model ratio against the transistors (%) | 0.068 | 0.110 | 0.059 | 0.060 | 0.012 | model | 0.2 |
 
-The whole macro (macro bench, extracted core) gives a ratio of 0.5090 to 0.5114 over the corners, 0.5104 at tt, with the ratio rebuilt from the counts at 0.500 to 0.529. The count error is 0.34 to 0.56 counts, and the power 20.3 and 20.5 mW at tt against the 30 mW limit (15.1 and 15.1 mW on vdd, which feeds the regulator and the core). Settling after a mode change takes 63 ns at tt, 57 and 63 ns at the ss corners and 39 ns at ff_cold, against the stretch goal of 200 ns.
+The whole macro (macro bench, extracted core) gives a ratio of 0.5092 to 0.5116 over the corners, 0.5109 at tt, with the ratio rebuilt from the counts at 0.513 to 0.529. The count error is 0.13 to 0.89 counts, and the power 20.4 and 20.5 mW at tt against the 30 mW limit (15.1 and 15.1 mW on vdd, which feeds the regulator and the core). Settling after a mode change takes 47 ns at tt, 57 and 67 ns at the ss corners, 38 ns at ff_cold and 46 ns at ff_hot, against the stretch goal of 200 ns.
 
 A 3 pH bead lowers the ratio by 605 ppm (bead bench, tt, extracted core, limit 565 to 685).
-Over ten fixed-seed mismatch samples at tt the core ratio spans 0.50865 to 0.50898, within
-0.035 % of its typical value (tank bench, extracted core), and over the corners it stays within
-0.26 % of it.
+Over ten fixed-seed mismatch samples at tt the core ratio spans 0.50906 to 0.50935, within
+0.040 % of its typical value (tank bench, extracted core), and over the corners it stays within
+0.35 % of it.
 
 The datasheet ("furtwin datasheet") gives every row of the specification and every own row at
 each corner with its limit and source, the pins and operating conditions, the power by supply,
@@ -130,28 +131,32 @@ The bias must also settle before any frequency is read. As the tank starts, its 
 about 0.25 V and kick the tail mirror's gate line through the units' Cgd. The well_bias sinks
 run in weak inversion, so they take the gate line through a 1 Mohm, 3 us filter, which they see
 as still. vgn comes from a 360 uA replica over 230 ohm, and the n-well bias runs at 800 uA into
-530 ohm. Every bias node is within 1 mV of its end value 24 to 48 ns after en (tank bench,
+530 ohm. Every bias node is within 1 mV of its end value 36 to 58 ns after en (tank bench,
 extracted core, every corner), and the tank and push benches open their measurement windows 80
-ns after en, where the frequency drifts by at most 4.5 ppm. The filter's time constant is about
+ns after en, where the frequency drifts by at most 4.3 ppm. The filter's time constant is about
 3 us, so after the supply and iref come up, en should wait about 20 us (seven time constants, an
 estimate that no bench runs).
 
-Two poly resistors of about 160 ohm sit where the high-mode gates sit (pp-sn, pn-sp). They carry
-no current in the high mode and cut the low mode's tank resistance to a third, so that its swing
-(about 456 mV differential peak at tt, tank bench, extracted core) is set by the tail current
-and stays clear of the rails. Under the 1.50 V core supply the low mode's swing sets the NMOS
-pair's least Vds at ss_cold (172 mV against 150), and at ff with low resistors the swing must
-still pass 300 mV (349 mV), so the value sits between those two. More damping also moves the
-ratio over the corners (0.43 % at 139 ohm against 0.07 % at 196 ohm, tank bench on the schematic
-of the core on vdd).
+Two n+ diffusion resistors of about 170 ohm, each drawn in two halves, sit where the high-mode
+gates sit (pp-sn, pn-sp). They carry no current in the high mode and cut the low mode's tank
+resistance to about a third, so that its swing (492 mV differential peak at tt, tank bench,
+extracted core) is set by the tail current and stays clear of the rails. Under the 1.50 V core
+supply the swing is held from both sides. With high resistors at ss_cold it sets the NMOS pair's
+least Vds (176 mV against 150), and with low resistors at ff and 70 C it must still pass 300 mV
+(387 mV, reached 34 ns after en). At ff and 70 C the pairs switch only part of the tail current
+at such a swing, so there the swing falls about twice as fast as the damping resistance. n+
+diffusion moves less than poly over the resistor corner and rises faster with temperature, so
+between those two corners it spans 11 %, against 24 % for generic poly. More damping also moves
+the ratio over the corners (0.43 % at 139 ohm against 0.07 % at 196 ohm, tank bench on the
+schematic of the core on vdd).
 
 Both gate sets have their wells switched to the sensed tank common mode while they conduct, and
 to vss and vcore while they are off, so that each mode sees one set on and one off, alike in size
 and bias. The low mode's smaller swing keeps the conducting set's junctions under 400 mV of
 forward bias. The sets are 300 um NMOS and 300 um PMOS. On the regulated supply the unselected
-mode loses at least 2.16 times what the selected one does at tt and the ss corners, and 1.85
-times at ff_cold, where vcore is lowest (loss bench, make suppression), and the selected mode
-wins at codes 4 and 7 at every corner. The gates take more than their 0.2 pF a coil budget, and
+mode loses at least 2.12 times what the selected one does at tt, the ss corners and ff_hot, and
+1.89 times at ff_cold, where vcore is lowest (loss bench, make suppression), and the selected
+mode wins at codes 4 and 7 at every corner. The gates take more than their 0.2 pF a coil budget, and
 the tank MIMs are 1.2 pF each.
 
 The tail mirror switches binary-weighted groups at their drains, so its gate line does not move
@@ -206,20 +211,20 @@ decap and everything that vcore feeds, so that both paths back to the amplifier 
 and the reference through ireg) are in the measured loop. The core runs at mid code with its
 coils held by their resistance.
 
-The figures are from the same `make check` run on commit 6c312e3.
+The figures are from the same run, on commit 597de31.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|---|
-| vcore (mV) | 1477.6 | 1507.0 | 1505.8 | 1448.6 | 1490 to 1520 at the ss corners, at most 1520 |
-| vcore change over 1.62 to 1.98 V (mV) | 1.19 | 0.94 | 1.17 | 1.73 | 3 |
-| Phase margin, worst of four (deg) | 74.1 | 75.0 | 75.1 | 73.4 | 45, locked |
-| Loop gain at 1.62 V, 1.98 V (dB) | 43.1, 49.7 | 40.0, 53.2 | 36.9, 52.9 | 43.3, 45.6 |  |
-| Crossing at 1.62 V, 1.98 V (MHz) | 9.5, 11.4 | 8.1, 11.7 | 6.3, 10.4 | 10.9, 11.7 |  |
-| Step at en, at a mode change (mV) | 15.8, 4.7 | 13.2, 4.5 | 15.5, 4.6 | 14.1, 4.7 | 20 |
-| Back within 0.5 mV (ns) | 43 | 48 | 61 | 42 | 80 |
-| Start-up within 1 mV, from a 1 us vdd ramp (ns) | 5221 | 8586 | 9281 | 4966 | 12000 |
-| Quiescent current, ireg included (uA) | 372 | 365 | 380 | 364 | 500 |
-| Noise at 1 MHz (nV/rtHz) | 55 | 50 | 59 | 53 |  |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| vcore (mV) | 1477.6 | 1507.0 | 1505.8 | 1448.6 | 1450.9 | 1490 to 1520 at the ss corners, at most 1520 |
+| vcore change over 1.62 to 1.98 V (mV) | 1.19 | 0.94 | 1.17 | 1.73 | 1.80 | 3 |
+| Phase margin, worst of four (deg) | 74.1 | 75.0 | 75.1 | 73.4 | 73.0 | 45, locked |
+| Loop gain at 1.62 V, 1.98 V (dB) | 43.1, 49.7 | 40.0, 53.2 | 36.9, 52.9 | 43.3, 45.6 | 42.2, 45.6 |  |
+| Crossing at 1.62 V, 1.98 V (MHz) | 9.5, 11.4 | 8.1, 11.7 | 6.3, 10.4 | 10.9, 11.7 | 9.5, 10.6 |  |
+| Step at en, at a mode change (mV) | 15.8, 4.7 | 13.2, 4.5 | 15.5, 4.6 | 14.1, 4.7 | 16.5, 4.9 | 20 |
+| Back within 0.5 mV (ns) | 43 | 48 | 61 | 42 | 50 | 80 |
+| Start-up within 1 mV, from a 1 us vdd ramp (ns) | 5221 | 8586 | 9281 | 4966 | 4321 | 12000 |
+| Quiescent current, ireg included (uA) | 372 | 365 | 380 | 364 | 384 | 500 |
+| Noise at 1 MHz (nV/rtHz) | 55 | 50 | 59 | 53 | 63 |  |
 
 The step at en is an overshoot rather than a droop. The tails steer their current from the
 dummy followers to the cells within a nanosecond, but the cells first draw it from the tail and
