@@ -387,7 +387,7 @@ regulator's schematic, from ``signoff run signoff/furtwin.toml`` unless named ot
      - major
      - make typ builds the extracted core and the sequencer's image first.
      - make typ on a fresh clone with an empty HOME.
-     - make typ on a fresh clone with an empty HOME printed f_low 1.2099 GHz, f_high 2.3706 GHz, ratio 0.5104 and amplitudes 455 and 410 mV in 24 min of wall time on a loaded machine. Fixed.
+     - make typ on a fresh clone of 597de31 with an empty HOME printed f_low 1.2103 GHz, f_high 2.3691 GHz, ratio 0.5109 and amplitudes 491 and 409 mV in 13 min of wall time. Fixed.
    * - 39
      - Both circuit faults sit in the lumped transformer, so no slip in a designed cell is
        planted.
