@@ -419,3 +419,19 @@ which moves 10 % over the resistor corner and 1.4e-3/K with temperature, against
 0.9e-3/K for the poly, so from ss_cold to ff_hot they span 11 % where the poly spanned 24 %. At
 the same value at ss_cold the low mode reaches 300 mV 34 ns after en at ff_hot (387 mV), and
 the least Vds at ss_cold is 176 mV. Every bench now also runs at ff_hot in CI.
+
+High mode under 300 mV at ff and 70 C with high capacitors
+----------------------------------------------------------
+At ff, 70 C and 1.98 V with resistors and capacitors high the high mode settles at 222 mV and
+never reaches 300 mV (tank bench, extracted core, make crossed). A split on the same deck put it
+on the capacitors: with them high and the resistors low it settled at 198 mV, with the resistors
+high and the capacitors low it reached 386 mV. The high capacitors lower the high mode's tank
+resistance, and at that swing the cells switch only part of their tail current. The damping
+carries no current in the high mode, so the n+ diffusion change does not reach it. It is open.
+
+Divider losing cycles at ff and 70 C with high resistors
+--------------------------------------------------------
+At the same crossing the divider bench's 2.7 GHz, 0.25 V tone gave 17 fout rises in 270 ns
+where about 22 are due, while the 1.1 GHz tone divided exactly (make crossed). The first CML
+stage's narrow window, noted above under the first stage at 70 C and 1.62 V, is the first
+suspect, but the cause was not traced. The tank's high mode there runs at 2.28 GHz. It is open.
