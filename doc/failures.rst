@@ -423,11 +423,10 @@ the least Vds at ss_cold is 176 mV. Every bench now also runs at ff_hot in CI.
 High mode under 300 mV at ff and 70 C with high capacitors
 ----------------------------------------------------------
 At ff, 70 C and 1.98 V with resistors and capacitors high the high mode settles at 222 mV and
-never reaches 300 mV (tank bench, extracted core, make crossed). A split on the same deck put it
-on the capacitors: with them high and the resistors low it settled at 198 mV, with the resistors
-high and the capacitors low it reached 386 mV. The high capacitors lower the high mode's tank
-resistance, and at that swing the cells switch only part of their tail current. The damping
-carries no current in the high mode, so the n+ diffusion change does not reach it. It is open.
+never reaches 300 mV (tank bench, extracted core, make crossed), where ff at 70 C with low
+resistors and capacitors gives 370 mV. The high capacitors lower the high mode's tank resistance,
+and at that swing the cells switch only part of their tail current. The damping carries no
+current in the high mode, so the n+ diffusion change does not reach it. It is open.
 
 Divider losing cycles at ff and 70 C with high resistors
 --------------------------------------------------------
