@@ -405,20 +405,20 @@ tag from the shell with the dot removed, as the bias bench does.
 Low mode under 300 mV at ff and 70 C
 ------------------------------------
 At ff, 70 C and 1.98 V with low resistors and capacitors the low mode settled at 274 mV
-differential and never reached 300 mV (tank bench, extracted core), and at 1.62 V at 272 mV. The
-locked corners take ff only at 0 C, and the crossings had run ff at 70 C only with typical
-resistors, where the low mode reached 386 mV. A split on the same deck put the loss on the
-resistors alone: typical resistors with low capacitors gave 401 mV, low resistors with typical
-capacitors 262 mV. The generic poly damping is 12.7 % low at that corner, but the swing lost
-30 %. At ff and 70 C the tails sit near 0.20 V and carry about 2.8 mA, and at such a small swing
-the pairs do not switch all of it (85 % of the full fundamental against 100 % with typical
-resistors, on the schematic), so the swing falls about twice as fast as the damping. A longer
-poly resistor could not serve both ends. At 7.7 % more the low mode reached 341 mV at ff_hot, but
-the NMOS pair's least Vds at ss_cold fell to 157 mV. The damping resistors are now n+ diffusion,
-which moves 10 % over the resistor corner and 1.4e-3/K with temperature, against 12.7 % and
-0.9e-3/K for the poly, so from ss_cold to ff_hot they span 11 % where the poly spanned 24 %. At
-the same value at ss_cold the low mode reaches 300 mV 34 ns after en at ff_hot (387 mV), and
-the least Vds at ss_cold is 176 mV. Every bench now also runs at ff_hot in CI.
+differential and never reached 300 mV (tank bench, extracted core). The locked corners take ff
+only at 0 C, and the crossings had run ff at 70 C only with typical resistors, where the low
+mode reached 386 mV. A split on the same deck put the loss on the resistors alone: typical
+resistors with low capacitors gave 401 mV, low resistors with typical capacitors 262 mV. The
+generic poly damping is 12.7 % low at that corner, but the swing lost 30 %. At ff and 70 C the
+tails sit near 0.20 V and carry about 2.8 mA, and at such a small swing the pairs do not switch
+all of it (85 % of the full fundamental against 100 % with typical resistors, on the schematic),
+so the swing falls about twice as fast as the damping. A longer poly resistor could not serve
+both ends. At 7.7 % more the low mode reached 341 mV at ff_hot, but the NMOS pair's least Vds at
+ss_cold fell to 157 mV. The damping resistors are now n+ diffusion, which moves 10 % over the
+resistor corner and 1.4e-3/K with temperature, against 12.7 % and 0.9e-3/K for the poly, so from
+ss_cold to ff_hot they span 11 % where the poly spanned 24 %. At the same value at ss_cold the
+low mode reaches 300 mV 34 ns after en at ff_hot (387 mV), and the least Vds at ss_cold is 176
+mV. Every bench now also runs at ff_hot in CI.
 
 High mode under 300 mV at ff and 70 C with high capacitors
 ----------------------------------------------------------
