@@ -5,6 +5,7 @@ IVERILOG ?= iverilog
 TCLSH ?= tclsh
 CONFIG := signoff/furtwin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 LOGIC := build/logic/sequencer_cosim.vvp
 IVFLAGS := -g2012 -Wall -Wno-timescale
@@ -45,7 +46,7 @@ tank:
 
 # 20 mV at 20 MHz on the divider supply, every corner
 spur:
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) spur --corner $$corner --out build/spur_$$corner || exit 1; \
 	done
 
@@ -67,12 +68,12 @@ crossed:
 
 # mode-gate on-resistance, a design review run that gates nothing
 review:
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) gates --corner $$corner --out build/review_gates_$$corner || exit 1; \
 	done
 
 # mode selection at codes 0, 4 and 7 and the passive loss ratio, every corner, recorded outside CI
-SUPPRESSION_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+SUPPRESSION_CORNERS := $(CORNERS)
 
 # one row a figure, one column a corner, the corner taken from the log's folder
 SUPPRESSION_TABLE := \
